@@ -1,0 +1,77 @@
+* slodrop comparator input stage, source cross-coupled pfet_01v8 pair
+
+.subckt slodrop_comparator VAON VSS PD VDIV VREF PBIAS GATE_PA GATE_NB
+
+* input quad, each device in its own n-well tied to its source
+XM1 drain_a VDIV source_a source_a sky130_fd_pr__pfet_01v8 w=60 l=0.84 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ W/L 71, weak inversion keeps VSG low at ss_cold
+XM2 drain_b VREF source_b source_b sky130_fd_pr__pfet_01v8 w=60 l=0.84 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches M1, 50 um2 for offset
+XMB1 VSS VREF follow_a follow_a sky130_fd_pr__pfet_01v8 w=60 l=0.84 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ battery follower, copy of M1
+XMB2 VSS VDIV follow_b follow_b sky130_fd_pr__pfet_01v8 w=60 l=0.84 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ battery follower, copy of M2
+
+* thick NMOS in isolated p-wells tied to their sources
+XM3 top_a battery_a source_a source_a sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1.6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ W/L 19, weak inversion for a steep stack
+XM4 top_b battery_b source_b source_b sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1.6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches M3
+XMD1 battery_a battery_a follow_a follow_a sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1.6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ battery diode, copy of M3
+XMD2 battery_b battery_b follow_b follow_b sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1.6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ battery diode, copy of M4
+
+* battery feeds, two PBIAS units each
+XFA1 battery_a PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XFA2 battery_a PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XFB1 battery_b PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XFB2 battery_b PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+
+* top loads, not mirrored
+XLA top_a top_a VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L 20, weak inversion leaves M3 its VDS at ss_cold
+XLB top_b top_b VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the stack A load
+
+* bottom cascodes in own n-wells, then NMOS diodes
+XCA diode_a VSS drain_a drain_a sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate at VSS, narrow so its VSG leaves room for the diode
+XCB GATE_NB VSS drain_b drain_b sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the stack A cascode
+XNA diode_a diode_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion for matching
+XNB GATE_NB GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion for matching
+
+* stack A current folded up to the GATE_PA diode
+XFN GATE_PA diode_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the stack A diode
+XPA GATE_PA GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion for matching, own branch so its VSG costs no headroom
+
+* power-down clamps on the battery nodes
+XSA battery_a PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XSB battery_b PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XSC follow_a PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XSD follow_b PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+
+* n-well diodes to the substrate
+XWM1 VSS source_a sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=100
+XWM2 VSS source_b sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=100
+XWB1 VSS follow_a sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=100
+XWB2 VSS follow_b sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=100
+XWCA VSS drain_a sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
+XWCB VSS drain_b sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
+XWTOP VSS VAON sky130_fd_pr__model__parasitic__diode_pd2nw area=400 perim=110
+
+* isolated p-wells to deep n-well, deep n-well to substrate
+* The p-well junctions are fixed capacitors because the kit's pw2dn diode, with
+* its 1 nohm series resistance on a high-impedance anode, leaves ngspice's matrix
+* singular. Each is pw2dn's zero-bias value for a 130 um2 well at 1.5 V reverse.
+Cpw_source_a source_a VAON 45f
+Cpw_source_b source_b VAON 45f
+Cpw_follow_a follow_a VAON 45f
+Cpw_follow_b follow_b VAON 45f
+XDNW VSS VAON sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=130
+
+* wire loads
+Cw_source_a source_a VSS 4f
+Cw_source_b source_b VSS 4f
+Cw_drain_a drain_a VSS 2f
+Cw_drain_b drain_b VSS 2f
+Cw_follow_a follow_a VSS 3f
+Cw_follow_b follow_b VSS 3f
+Cw_battery_a battery_a VSS 4f
+Cw_battery_b battery_b VSS 4f
+Cw_gate_pa GATE_PA VSS 3f
+Cw_top_a top_a VSS 2f
+Cw_top_b top_b VSS 2f
+Cw_diode_a diode_a VSS 2f
+Cw_gate_nb GATE_NB VSS 3f
+
+.ends slodrop_comparator

@@ -1,0 +1,142 @@
+* slodrop divider, trim mux and compensation
+
+* one 45k string unit
+.subckt slodrop_divider_unit TOP BOTTOM VSS
+X1 TOP a1 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5 $ 4.06k piece, eleven to a unit
+X2 a1 a2 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+X3 a2 a3 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+X4 a3 a4 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+X5 a4 a5 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+X6 a5 a6 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+X7 a6 a7 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+X8 a7 a8 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+X9 a8 a9 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+X10 a9 a10 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+X11 a10 BOTTOM VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+.ends slodrop_divider_unit
+
+.subckt slodrop_divider VCORE VAON VSS PD TRIM0 TRIM1 TRIM2 VDIV
+
+* power-down switch
+XMtop top PD VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ about 430 ohm at 1.62 V, +0.6 mV of threshold
+Xwell_top VSS VCORE sky130_fd_pr__model__parasitic__diode_pd2nw area=190 perim=100
+
+* upper string, 17 units
+Xu17 top u16 VSS slodrop_divider_unit
+Xu16 u16 u15 VSS slodrop_divider_unit
+Xu15 u15 u14 VSS slodrop_divider_unit
+Xu14 u14 u13 VSS slodrop_divider_unit
+Xu13 u13 u12 VSS slodrop_divider_unit
+Xu12 u12 u11 VSS slodrop_divider_unit
+Xu11 u11 u10 VSS slodrop_divider_unit
+Xu10 u10 u9 VSS slodrop_divider_unit
+Xu9 u9 u8 VSS slodrop_divider_unit
+Xu8 u8 u7 VSS slodrop_divider_unit
+Xu7 u7 u6 VSS slodrop_divider_unit
+Xu6 u6 u5 VSS slodrop_divider_unit
+Xu5 u5 u4 VSS slodrop_divider_unit
+Xu4 u4 u3 VSS slodrop_divider_unit
+Xu3 u3 u2 VSS slodrop_divider_unit
+Xu2 u2 u1 VSS slodrop_divider_unit
+
+* tapped unit above code 4
+Xq11 u1 q10 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xq10 q10 q9 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xq9 q9 q8 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xq8 q8 q7 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xq7 q7 q6 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xq6 q6 q5 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xq5 q5 tap0 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xq4 tap0 tap1 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xq3 tap1 tap2 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xq2 tap2 tap3 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xq1 tap3 tap4 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+
+* tapped unit below code 4
+Xp11 tap4 tap5 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xp10 tap5 tap6 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xp9 tap6 tap7 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xp8 tap7 p7 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xp7 p7 p6 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xp6 p6 p5 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xp5 p5 p4 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xp4 p4 p3 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xp3 p3 p2 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xp2 p2 p1 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+Xp1 p1 b9 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+
+* lower string, 10 units with the one above
+Xb9 b9 b8 VSS slodrop_divider_unit
+Xb8 b8 b7 VSS slodrop_divider_unit
+Xb7 b7 b6 VSS slodrop_divider_unit
+Xb6 b6 b5 VSS slodrop_divider_unit
+Xb5 b5 b4 VSS slodrop_divider_unit
+Xb4 b4 b3 VSS slodrop_divider_unit
+Xb3 b3 b2 VSS slodrop_divider_unit
+Xb2 b2 b1 VSS slodrop_divider_unit
+Xb1 b1 VSS VSS slodrop_divider_unit
+
+* compensation
+XCtop top tap4 sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1 $ 0.74 pF, high to cover the string's own poly capacitance
+XCbot tap4 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF, sized with 60 fF of comparator input on VDIV
+
+* trim decoder
+XMinv0p trimb0 TRIM0 VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinv0n trimb0 TRIM0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMinv1p trimb1 TRIM1 VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinv1n trimb1 TRIM1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMinv2p trimb2 TRIM2 VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinv2n trimb2 TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdec0 sel0 TRIM2 TRIM1 TRIM0 VAON VSS slodrop_divider_nor3
+Xdec1 sel1 TRIM2 TRIM1 trimb0 VAON VSS slodrop_divider_nor3
+Xdec2 sel2 TRIM2 trimb1 TRIM0 VAON VSS slodrop_divider_nor3
+Xdec3 sel3 TRIM2 trimb1 trimb0 VAON VSS slodrop_divider_nor3
+Xdec4 sel4 trimb2 TRIM1 TRIM0 VAON VSS slodrop_divider_nor3
+Xdec5 sel5 trimb2 TRIM1 trimb0 VAON VSS slodrop_divider_nor3
+Xdec6 sel6 trimb2 trimb1 TRIM0 VAON VSS slodrop_divider_nor3
+Xdec7 sel7 trimb2 trimb1 trimb0 VAON VSS slodrop_divider_nor3
+Xwell_dec VSS VAON sky130_fd_pr__model__parasitic__diode_pd2nw area=300 perim=80
+
+* tap switches
+XMsw0 VDIV sel0 tap0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm into the comparator's gates
+XMsw1 VDIV sel1 tap1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsw2 VDIV sel2 tap2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsw3 VDIV sel3 tap3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsw4 VDIV sel4 tap4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsw5 VDIV sel5 tap5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsw6 VDIV sel6 tap6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsw7 VDIV sel7 tap7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+Cw_top top VSS 3f
+Cw_tap0 tap0 VSS 2f
+Cw_tap1 tap1 VSS 2f
+Cw_tap2 tap2 VSS 2f
+Cw_tap3 tap3 VSS 2f
+Cw_tap4 tap4 VSS 3f
+Cw_tap5 tap5 VSS 2f
+Cw_tap6 tap6 VSS 2f
+Cw_tap7 tap7 VSS 2f
+Cw_vdiv VDIV VSS 5f
+Cw_trimb0 trimb0 VSS 2f
+Cw_trimb1 trimb1 VSS 2f
+Cw_trimb2 trimb2 VSS 2f
+Cw_sel0 sel0 VSS 2f
+Cw_sel1 sel1 VSS 2f
+Cw_sel2 sel2 VSS 2f
+Cw_sel3 sel3 VSS 2f
+Cw_sel4 sel4 VSS 2f
+Cw_sel5 sel5 VSS 2f
+Cw_sel6 sel6 VSS 2f
+Cw_sel7 sel7 VSS 2f
+.ends slodrop_divider
+
+* thick NOR3 for the decoder
+.subckt slodrop_divider_nor3 Y A B C VAON VSS
+XMpa s1 A VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb s2 B s1 VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpc Y C s2 VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMna Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnb Y B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnc Y C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends slodrop_divider_nor3

@@ -1,0 +1,47 @@
+* slodrop second stage, push-pull mirrors with switched hysteresis
+
+.subckt slodrop_stage2 VAON VSS PD GATE_PA GATE_NB PBIAS VLOW OUT2
+
+* push, twice the GATE_PA load
+XPU1 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the GATE_PA load
+XPU2 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the GATE_PA load
+
+* pull, twice the GATE_NB load
+XPD1 OUT2 GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the GATE_NB load
+XPD2 OUT2 GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the GATE_NB load
+
+* hysteresis current while VLOW is high
+XHY1 hyst_1 PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XHY2 hyst_2 PBIAS hyst_1 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XHY3 hyst PBIAS hyst_2 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XHY4 hyst_3 PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XHY5 hyst_4 PBIAS hyst_3 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XHY6 hyst PBIAS hyst_4 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XHS OUT2 vlow_n hyst hyst sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XIHP vlow_n VLOW VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIHN vlow_n VLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
+
+* power-down preset of OUT2 to VAON
+XIPP pd_n PD VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIPN pd_n PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
+XPRE OUT2 pd_n VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to win over the pull mirror
+
+* keeper holds OUT2 high until bias current flows
+XKF sense PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit charges the sense node
+XKC sense PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ clears the sense node in power-down
+XKP OUT2 sense VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak, released before the comparator settles
+Cw_sense sense VSS 2f
+
+* n-well diodes to the substrate
+XWHY VSS hyst sky130_fd_pr__model__parasitic__diode_pd2nw area=8 perim=12
+XWTOP VSS VAON sky130_fd_pr__model__parasitic__diode_pd2nw area=300 perim=100
+
+* wire loads
+Cw_out2 OUT2 VSS 5f
+Cw_gate_pa GATE_PA VSS 5f
+Cw_gate_nb GATE_NB VSS 5f
+Cw_vlow_n vlow_n VSS 1f
+Cw_pd_n pd_n VSS 1f
+Cw_hyst hyst VSS 1f
+
+.ends slodrop_stage2
