@@ -8,6 +8,7 @@ BENCH ?= droop
 
 SEQUENCER_V := build/sequencer/slodrop_sequencer.v
 SEQUENCER_SPICE := build/sequencer/slodrop_sequencer.spice
+SEQUENCER_LIB := build/sequencer/sky130_fd_sc_hd__tt_025C_1v80.lib
 DROOP_RUN := build/signoff/slodrop.sim.droop/spec/droop/tt
 
 .PHONY: all sequencer netlist setup test sim demo clean
@@ -17,8 +18,11 @@ all: sequencer
 # sequencer: RTL to kit cells to a SPICE subcircuit
 sequencer: $(SEQUENCER_SPICE)
 
-$(SEQUENCER_V): rtl/slodrop_sequencer.sv scripts/synth_sequencer.ys
+$(SEQUENCER_LIB):
 	mkdir -p build/sequencer
+	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+
+$(SEQUENCER_V): rtl/slodrop_sequencer.sv scripts/synth_sequencer.ys $(SEQUENCER_LIB)
 	TMPDIR=/tmp yosys -q -s scripts/synth_sequencer.ys
 
 $(SEQUENCER_SPICE): $(SEQUENCER_V) scripts/sequencer_netlist.py

@@ -3,30 +3,41 @@ Slodrop detection delay, 1 ns step from 1.80 V to 50 mV below the falling thresh
 
 Vaon vaon 0 {vdd}
 
+* The first run ramps VCORE down at 0.5 mV/us to find this corner's falling
+* threshold, the second steps from 1.80 V to 50 mV below it.
 .param step_level=1.57
-Vcore vcore_source 0 pwl(0 1.8 3u 1.8 3.001u {step_level})
+.param ramp_on=1
+Vcore vcore_source 0 pwl(0 {ramp_on*1.76 + (1-ramp_on)*1.8} 3u {ramp_on*1.76 + (1-ramp_on)*1.8}
++ 3.001u {ramp_on*1.7595 + (1-ramp_on)*step_level} 483u {ramp_on*1.52 + (1-ramp_on)*step_level})
 Rcore vcore_source vcore 1
 Vpd pd 0 0
 
 .control
+save v(vcore) v(rst_n) v(vaon)
+
 * this corner's falling threshold
-dc Vcore 1.75 1.50 -0.0002
+tran 100n 483u
 let half = v(vaon)[0] / 2
 set half = "$&half"
-meas dc vfall when v(rst_n)=$half fall=1
-set vfall = "$&vfall"
+meas tran vfall find v(vcore) when v(rst_n)=$half fall=1
 let level = vfall - 0.05
-alterparam step_level = $&level
+set vfall = "$&vfall"
+set level = "$&level"
+alterparam step_level = $level
+alterparam ramp_on = 0
 reset
 
 * step after the bias and the comparator have settled
 tran 0.2n 3.4u
 meas tran rst_before find v(rst_n) at=2.99u
+meas tran vcore_after find v(vcore) at=3.2u
+let step_error_mv = (vcore_after - $level) * 1000
+echo "step_error_mv = $&step_error_mv"
+meas tran delay trig v(vcore) val=$vfall fall=1 targ v(rst_n) val=$half fall=1
 if rst_before lt $half
   echo "rst_n was not released before the step"
-  quit 1
+  let delay = 1
 end
-meas tran delay trig v(vcore) val=$vfall fall=1 targ v(rst_n) val=$half fall=1
 let delay_ns = delay * 1e9
 let vth_fall_mv = $vfall * 1000
 echo "vth_fall_mv = $&vth_fall_mv"

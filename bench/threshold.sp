@@ -1,24 +1,24 @@
 Slodrop falling and rising threshold at trim code 4, analog chain
 .include $ROOT/bench/analog_fixture.inc
 
+* A .dc sweep falls back to gmin stepping at every point here, which loses the
+* latched state and with it the hysteresis. A slow ramp keeps the state instead.
+* At 0.5 mV/us the comparator lags by under 1 mV at VCORE.
 Vaon vaon 0 {vdd}
-Vcore vcore_source 0 {vcore}
+Vcore vcore_source 0 pwl(0 1.76 5u 1.76 485u 1.52 495u 1.52 975u 1.76)
 Rcore vcore_source vcore 1
 Vpd pd 0 0
 
 .control
-* falling: sweep down from the healthy side, the state follows its branch
-dc Vcore 1.75 1.50 -0.0002
+save v(vcore) v(rst_n) v(vaon)
+tran 100n 975u
+
 let half = v(vaon)[0] / 2
 set half = "$&half"
-meas dc vfall when v(rst_n)=$half fall=1
-set vfall = "$&vfall"
+meas tran vfall find v(vcore) when v(rst_n)=$half fall=1
+meas tran vrise find v(vcore) when v(rst_n)=$half rise=1
 
-* rising: sweep up from the tripped side
-dc Vcore 1.50 1.75 0.0002
-meas dc vrise when v(rst_n)=$half rise=1
-
-let vth_fall_mv = $vfall * 1000
+let vth_fall_mv = vfall * 1000
 let vth_rise_mv = vrise * 1000
 let hyst_mv = vth_rise_mv - vth_fall_mv
 echo "vth_fall_mv = $&vth_fall_mv"
