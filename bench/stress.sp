@@ -46,5 +46,15 @@ let worst = (worst + mb2_ds + abs(worst - mb2_ds)) / 2
 let worst = (worst + mb2_gs + abs(worst - mb2_gs)) / 2
 let thin_max_v = vecmax(worst)
 echo "thin_max_v = $&thin_max_v"
+
+* stack headroom in the healthy active state, before VCORE is removed
+let m1_vsd = v(xdut.xcomparator.source_a) - v(xdut.xcomparator.drain_a)
+let m2_vsd = v(xdut.xcomparator.source_b) - v(xdut.xcomparator.drain_b)
+let m3_vds = v(xdut.xcomparator.top_a) - v(xdut.xcomparator.source_a)
+let m4_vds = v(xdut.xcomparator.top_b) - v(xdut.xcomparator.source_b)
+meas tran m1_vsd_v find m1_vsd at=2.9u
+meas tran m2_vsd_v find m2_vsd at=2.9u
+meas tran m3_vds_v find m3_vds at=2.9u
+meas tran m4_vds_v find m4_vds at=2.9u
 .endc
 .end

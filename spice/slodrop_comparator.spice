@@ -14,25 +14,27 @@ XM4 top_b battery_b source_b source_b sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1.6 ad
 XMD1 battery_a battery_a follow_a follow_a sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1.6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ battery diode, copy of M3
 XMD2 battery_b battery_b follow_b follow_b sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1.6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ battery diode, copy of M4
 
-* battery feeds, two PBIAS units each
+* battery feeds, three PBIAS units each
 XFA1 battery_a PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
 XFA2 battery_a PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XFA3 battery_a PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ third unit, stack current for the delay
 XFB1 battery_b PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
 XFB2 battery_b PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XFB3 battery_b PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ third unit, stack current for the delay
 
 * top loads, not mirrored
 XLA top_a top_a VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L 20, weak inversion leaves M3 its VDS at ss_cold
 XLB top_b top_b VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the stack A load
 
 * bottom cascodes in own n-wells, then NMOS diodes
-XCA diode_a VSS drain_a drain_a sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate at VSS, narrow so its VSG leaves room for the diode
-XCB GATE_NB VSS drain_b drain_b sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the stack A cascode
-XNA diode_a diode_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion for matching
-XNB GATE_NB GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion for matching
+XCA diode_a VSS drain_a drain_a sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate at VSS, wide so its VSG leaves M1 at least 0.15 V
+XCB GATE_NB VSS drain_b drain_b sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the stack A cascode
+XNA diode_a diode_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 9 um2, long for overdrive: offset and gate lag both in budget
+XNB GATE_NB GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the stack A diode
 
 * stack A current folded up to the GATE_PA diode
-XFN GATE_PA diode_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the stack A diode
-XPA GATE_PA GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion for matching, own branch so its VSG costs no headroom
+XFN GATE_PA diode_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the stack A diode
+XPA GATE_PA GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized as XNA, own branch so its VSG costs no headroom
 
 * power-down clamps on the battery nodes
 XSA battery_a PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch

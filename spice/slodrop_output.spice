@@ -13,11 +13,11 @@ XNBP no_bias BIAS_OK VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as
 XNBN no_bias BIAS_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak on purpose
 
 * Schmitt trigger on OUT2
-XSP1 schmitt_p OUT2 VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, OUT2 load
-XSP2 schmitt OUT2 schmitt_p VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, OUT2 load
+XSP1 schmitt_p OUT2 VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, puts the rising trip low for a fast detection
+XSP2 schmitt OUT2 schmitt_p VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, puts the rising trip low for a fast detection
 XSPF VSS schmitt schmitt_p VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sets the falling threshold
-XSN1 schmitt_n OUT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, OUT2 load
-XSN2 schmitt OUT2 schmitt_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, OUT2 load
+XSN1 schmitt_n OUT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, puts the rising trip low for a fast detection
+XSN2 schmitt OUT2 schmitt_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, puts the rising trip low for a fast detection
 XSNF VAON schmitt schmitt_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the rising threshold
 
 * VLOW driver

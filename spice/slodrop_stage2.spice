@@ -3,20 +3,18 @@
 .subckt slodrop_stage2 VAON VSS PD GATE_PA GATE_NB PBIAS VLOW OUT2
 
 * push, twice the GATE_PA load
-XPU1 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the GATE_PA load
-XPU2 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the GATE_PA load
+XPU1 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of the GATE_PA load
+XPU2 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of the GATE_PA load
 
 * pull, twice the GATE_NB load
-XPD1 OUT2 GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the GATE_NB load
-XPD2 OUT2 GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the GATE_NB load
+XPD1 OUT2 GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of the GATE_NB load
+XPD2 OUT2 GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of the GATE_NB load
 
 * hysteresis current while VLOW is high
-XHY1 hyst_1 PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
-XHY2 hyst_2 PBIAS hyst_1 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
-XHY3 hyst PBIAS hyst_2 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
-XHY4 hyst_3 PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
-XHY5 hyst_4 PBIAS hyst_3 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
-XHY6 hyst PBIAS hyst_4 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XHY1 hyst_1 PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit, two in series give half a unit
+XHY2 hyst PBIAS hyst_1 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XHY3 hyst_2 PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+XHY4 hyst PBIAS hyst_2 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
 XHS OUT2 vlow_n hyst hyst sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XIHP vlow_n VLOW VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XIHN vlow_n VLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
