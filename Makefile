@@ -35,8 +35,9 @@ netlist: $(SEQUENCER_SPICE)
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# the whole sign-off, then what is still open
+# the project's own tests, the whole sign-off, then what is still open
 test: sequencer
+	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -1,0 +1,90 @@
+# Slodrop
+
+Slodrop is a brown-out detector hard macro for SKY130. It watches the 1.8 V
+core rail (VCORE) from the 3.3 V always-on domain (VAON) and pulls `rst_n` low
+when VCORE falls through 1.62 V. A power-down pin turns the detector off in deep
+sleep, and a small sequencer on VCORE keeps `rst_n` masked after wake-up until
+the bias and the comparator have settled.
+
+The comparator's input stage is a source cross-coupled quad of `pfet_01v8`
+devices, each in its own n-well tied to its source, stacked on thick NMOS
+devices in isolated p-wells. Neither device of a stack carries body effect, so
+two gate-source drops fit under a 3.135 V supply at -40 C, and the stage draws
+about a microamp per stack at rest while its current grows without a tail
+limit when the input crosses over.
+
+## Block diagram
+
+```
+ VCORE ─┬─[PD switch]─┬─ R_top ─┬─ taps 0..7 ─ R_bot ─ VSS
+        │             └── C_top ┘      │ trim mux (TRIM[2:0])
+        │                              ▼ VDIV
+        │   VREF ───────────────► comparator (source cross-coupled quad)
+        │                         │ GATE_PA         │ GATE_NB
+        │                         ▼                 ▼
+        │   bias (beta multiplier, ──────────► second stage (push-pull,
+        │   start-up, BIAS_OK)                  hysteresis current) ── OUT2
+        │                                                         │
+        │   CLK ─► sequencer (VCORE) ── READY ──► output block ◄──┘
+        │              ▲ SEQ_RST_N                Schmitt, level shifters,
+        └──────────────┴──────────────────────── PD presets, gating ─► RST_N
+```
+
+| Block | File | Contents |
+|---|---|---|
+| Divider | `spice/slodrop_divider.spice` | PD switch, 27-unit `res_high_po` string, eight trim taps, decoder and mux, MIM speed-up capacitor |
+| Bias | `spice/slodrop_bias.spice` | beta multiplier, start-up, PD off-state, `BIAS_OK` |
+| Comparator | `spice/slodrop_comparator.spice` | input quad, isolated-well stacks, cascodes, mirror diodes, PD clamps |
+| Second stage | `spice/slodrop_stage2.spice` | push-pull mirrors, switched hysteresis current, PD preset of `OUT2` |
+| Output | `spice/slodrop_output.spice` | Schmitt trigger, level-up shifters with presets, sequencer reset, `RST_N` driver |
+| Sequencer | `rtl/slodrop_sequencer.sv` | synchroniser and 12-clock count; `spice/slodrop_sequencer.spice` is generated from it |
+| Analog chain | `spice/slodrop_analog.spice` | the five analog blocks, `READY` as an input |
+| Macro | `spice/slodrop.spice` | analog chain and sequencer |
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| VAON | supply | | always-on supply, 3.135 to 3.465 V |
+| VCORE | supply, sensed | | core rail, 1.8 V nominal, also supplies the sequencer |
+| VSS | ground | | common ground |
+| VREF | input | analog | 0.600 V reference, gate load only |
+| CLK | input | VCORE | 10 MHz clock for the sequencer |
+| PD | input | VAON | 1 powers the detector down and holds `RST_N` low |
+| TRIM[2:0] | input | VAON | static threshold trim, code 4 is untrimmed, code 0 lowest |
+| RST_N | output | VAON | 0 asserts reset |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands set up a fresh machine and run the work. Both need the kit under
+`$PDK_ROOT` and the tools listed below on the path.
+
+```
+make demo    # droop bench at typical, then build/demo/droop_tt.png of VCORE and rst_n
+make test    # the project's tests, the whole sign-off, then the list of open items
+```
+
+`make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while
+designing. `make netlist` refreshes the committed sequencer netlist after an
+RTL change; CI rebuilds it and compares.
+
+The project needs these tools: `signoff` (the sign-off command), ngspice,
+Yosys with its built-in `read_slang`, Icarus Verilog, GNU make, and Python 3
+with the packages in `requirements.txt`. `.ci/run` installs what it can and
+stops if one of the others is missing.
+
+`signoff run signoff/slodrop.toml` judges every row of the specification at
+every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the list in `signoff/pending`, which CI
+prints, so an OPEN run is not a sign-off.
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the design review, their fixes and
+  the runs that cover them.
+- `doc/design_notes.rst`: where simulation showed the plan or a circuit wrong,
+  and what was changed.
