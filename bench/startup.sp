@@ -13,15 +13,17 @@ Vpd pd_source 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pd_source pd 1k
 
 .control
+save v(xdut.xcomparator.battery_a) v(xdut.xcomparator.battery_b)
+save @m.xdut.xbias.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmnn.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 2n 27u
 
-* settled once the mirror gates are within 2 mV, which is under 5% of the
-* bias current at any overdrive, and the battery nodes within 5% of final
-let pbias = v(vaon) - v(xdut.pbias)
-let nbias = v(xdut.nbias)
+* bias current read in the PBIAS and NBIAS diodes themselves
+let pbias_current = abs(@m.xdut.xbias.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let nbias_current = abs(@m.xdut.xbias.xmnn.msky130_fd_pr__nfet_g5v0d10v5[id])
 let battery_a = v(xdut.xcomparator.battery_a)
 let battery_b = v(xdut.xcomparator.battery_b)
 
+* final values are the means over the last 100 ns of each window
 compose starts values 1.001u 8u 24u
 compose ends values 5u 12u 27u
 let settle_each = vector(3)
@@ -30,12 +32,18 @@ while k lt 3
   let t0 = starts[k]
   let t1 = ends[k]
   let window = (time gt t0) * (time lt t1)
-  let at_end = (time ge t1 - 10n) * (time le t1)
-  let pbias_final = vecmax(pbias * at_end)
-  let nbias_final = vecmax(nbias * at_end)
-  let battery_a_final = vecmax(battery_a * at_end)
-  let battery_b_final = vecmax(battery_b * at_end)
-  let off = (abs(pbias - pbias_final) gt 2m) + (abs(nbias - nbias_final) gt 2m)
+  let at_end = (time ge t1 - 100n) * (time le t1)
+  let points = mean(at_end) * length(time)
+  if points lt 2
+    echo "error: no samples at the end of window $&k"
+    quit 1
+  end
+  let pbias_final = mean(pbias_current * at_end) / mean(at_end)
+  let nbias_final = mean(nbias_current * at_end) / mean(at_end)
+  let battery_a_final = mean(battery_a * at_end) / mean(at_end)
+  let battery_b_final = mean(battery_b * at_end) / mean(at_end)
+  let off = (abs(pbias_current - pbias_final) gt 0.05 * pbias_final)
+  let off = off + (abs(nbias_current - nbias_final) gt 0.05 * nbias_final)
   let off = off + (abs(battery_a - battery_a_final) gt 0.05 * battery_a_final)
   let off = off + (abs(battery_b - battery_b_final) gt 0.05 * battery_b_final)
   let last_off = vecmax(time * window * (off gt 0))
@@ -43,10 +51,14 @@ while k lt 3
   let k = k + 1
 end
 
+let pbias_ua = pbias_final * 1e6
+let nbias_ua = nbias_final * 1e6
 let settle_us = vecmax(settle_each) * 1e6
 let settle_pd_us = settle_each[0] * 1e6
 let settle_fast_ramp_us = settle_each[1] * 1e6
 let settle_slow_ramp_us = settle_each[2] * 1e6
+echo "pbias_unit_ua = $&pbias_ua"
+echo "nbias_unit_ua = $&nbias_ua"
 echo "settle_pd_us = $&settle_pd_us"
 echo "settle_fast_ramp_us = $&settle_fast_ramp_us"
 echo "settle_slow_ramp_us = $&settle_slow_ramp_us"

@@ -24,11 +24,11 @@ let m1_gs = abs(v(xdut.vdiv) - v(xdut.xcomparator.source_a))
 let m2_dg = abs(v(xdut.xcomparator.drain_b) - v(vref))
 let m2_ds = abs(v(xdut.xcomparator.drain_b) - v(xdut.xcomparator.source_b))
 let m2_gs = abs(v(vref) - v(xdut.xcomparator.source_b))
-let mb1_dg = abs(v(vref))
-let mb1_ds = abs(v(xdut.xcomparator.follow_a))
+let mb1_dg = abs(v(vref) - v(xdut.xcomparator.sink_a))
+let mb1_ds = abs(v(xdut.xcomparator.follow_a) - v(xdut.xcomparator.sink_a))
 let mb1_gs = abs(v(vref) - v(xdut.xcomparator.follow_a))
-let mb2_dg = abs(v(xdut.vdiv))
-let mb2_ds = abs(v(xdut.xcomparator.follow_b))
+let mb2_dg = abs(v(xdut.vdiv) - v(xdut.xcomparator.sink_b))
+let mb2_ds = abs(v(xdut.xcomparator.follow_b) - v(xdut.xcomparator.sink_b))
 let mb2_gs = abs(v(xdut.vdiv) - v(xdut.xcomparator.follow_b))
 
 * running elementwise maximum, then its peak

@@ -110,3 +110,80 @@ The Schmitt trigger's input devices were first sized as a balanced pair
 (PMOS w=0.84, NMOS w=0.42), which put its rising trip higher. ``out2`` rises slowly from VSS, so every 100 mV of
 trip costs several nanoseconds. The PMOS side is now weak and the NMOS side
 strong, which puts the rising trip at about 1.1 V at tt.
+
+Comparator start-up kick on the divider
+---------------------------------------
+
+A wake-up with VCORE 51 mV below the threshold released ``rst_n`` at ss_cold
+(``masked_max_v`` 3.15 V, wakeup bench). When the bias comes up, the sources
+of M1 and MB2 rise by about 2 V in 100 ns, and the gate capacitance of the two
+50 um2 devices carries the step onto VDIV. VDIV jumped from 0.55 to 0.69 V,
+and the string, whose time constant is about 0.6 us at ss_cold, brought it
+back below the trip point only after the sequencer's count had ended.
+
+Three fixes were tried before the one that was kept:
+
+- Keeping the string off and both capacitor plates clamped to VSS until
+  ``bias_ok``. The kick then lands before the string starts, but the step onto
+  the discharged capacitors gave VDIV 12% low (0.559 V in place of 0.633 V at
+  ss_cold), because the comparator's input capacitance is large and nonlinear
+  over that swing. The error is on the safe side but took 1.2 us to settle,
+  and it moved the output's first edge past the start-up window.
+- Holding the tap at VREF until ``bias_ok``. ``bias_ok`` rises before the
+  comparator's sources move, so the kick came after the release and VDIV
+  reached 0.76 V.
+- Holding the tap at VREF until a timer ends. This handled the wake-up, but a
+  VCORE that ramps during the hold leaves the capacitors charged for the wrong
+  ratio. In the stress bench VCORE ramps to 1.98 V just as the hold ends, VDIV
+  overshot to 0.97 V, and MB2's VSD reached 2.01 V at ss, -40 C and 3.465 V.
+
+Now every tap switch is open and VDIV is held at VREF from PD falling until a
+timer ends, so the comparator takes its start-up kick at low impedance while
+the string runs on alone and follows VCORE. At the release VDIV only shares
+its charge with the tap's 1.7 pF, an error of about 15% of the distance from
+VREF to the tap voltage, which the string clears in one time constant.
+
+The timer is an RC of the string's own resistor and capacitor kinds (630 kohm,
+1.3 pF), started by ``bias_ok``, so it follows the string's time constant over
+corners. A timer run from a bias unit was tried first and ended within 50 ns,
+because the bias overshoots for about 100 ns after ``bias_ok``. The hold ends
+about 0.65 us after ``bias_ok`` at ss_cold. The string draws nothing extra in
+power-down, because the timer's top switch opens with PD. The wakeup and
+stress benches cover the cases above at every corner.
+
+Follower drains at VSS
+----------------------
+
+The battery followers MB1 and MB2 had their drains at VSS, so each one's VSD
+was its whole source voltage, VDIV or VREF plus a VSG. While the bias
+overshoots after PD falls, VSG grows, and the stress bench gave 1.93 V at
+ss_cold with the hold above, and 2.05 V at ss, -40 C and 3.465 V (step deck
+built from the stress bench). Each follower now has a thick PMOS cascode to
+VSS with its gate at VSS, in its own n-well, like the cascodes under M1 and
+M2. This takes about 1 V off the followers' VSD and gives them nearly the
+same VSD as M1 and M2. The stress figure at ss_cold is now 1.545 V, and
+1.549 V at 3.465 V (stress bench and the same step deck).
+
+Hysteresis switch kicking PBIAS
+-------------------------------
+
+With the later release, the comparator's first output edge came 1.6 us after
+the VAON ramp, and the start-up bench saw the bias current step by 8% at that
+edge. The hysteresis switch stopped its current source when off, so the four
+bias units fell into triode and their channel charge kicked PBIAS at every
+output edge. The current is now steered to VSS by a second switch while off.
+The start-up figure at ss_cold went from 1.67 to 0.87 us, and the hysteresis
+current now flows all the time.
+
+Start-up measured on the bias current
+-------------------------------------
+
+The start-up bench first judged the bias by the PBIAS and NBIAS gate voltages
+within 2 mV, taken as a bound on 5% of current at any overdrive. That holds in
+strong inversion only. Near weak inversion at -40 C, 2 mV is about 4% of
+current, so the bench judged a stricter figure than the specification's, and
+deeper in weak inversion it would judge a looser one. The bench now reads the
+current in the PBIAS and NBIAS diodes and holds it to 5% of its final value,
+and the battery nodes to 5% as before. At ss_cold the PD wake-up settles in
+0.88 us by the current, where the gate-voltage test had given 1.31 us
+(startup bench).

@@ -1,7 +1,7 @@
 * slodrop analog chain: divider, bias, comparator, second stage and output block
 
 .subckt slodrop_analog VAON VCORE VSS VREF PD TRIM0 TRIM1 TRIM2 READY SEQ_RST_N RST_N
-Xdivider VCORE VAON VSS PD TRIM0 TRIM1 TRIM2 VDIV slodrop_divider
+Xdivider VCORE VAON VSS PD BIAS_OK VREF TRIM0 TRIM1 TRIM2 VDIV slodrop_divider
 Xbias VAON VSS PD PBIAS NBIAS BIAS_OK slodrop_bias
 Xcomparator VAON VSS PD VDIV VREF PBIAS GATE_PA GATE_NB slodrop_comparator
 Xstage2 VAON VSS PD GATE_PA GATE_NB PBIAS VLOW OUT2 slodrop_stage2

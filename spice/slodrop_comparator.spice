@@ -5,8 +5,14 @@
 * input quad, each device in its own n-well tied to its source
 XM1 drain_a VDIV source_a source_a sky130_fd_pr__pfet_01v8 w=60 l=0.84 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ W/L 71, weak inversion keeps VSG low at ss_cold
 XM2 drain_b VREF source_b source_b sky130_fd_pr__pfet_01v8 w=60 l=0.84 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches M1, 50 um2 for offset
-XMB1 VSS VREF follow_a follow_a sky130_fd_pr__pfet_01v8 w=60 l=0.84 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ battery follower, copy of M1
-XMB2 VSS VDIV follow_b follow_b sky130_fd_pr__pfet_01v8 w=60 l=0.84 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ battery follower, copy of M2
+XMB1 sink_a VREF follow_a follow_a sky130_fd_pr__pfet_01v8 w=60 l=0.84 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ battery follower, copy of M1
+XMB2 sink_b VDIV follow_b follow_b sky130_fd_pr__pfet_01v8 w=60 l=0.84 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ battery follower, copy of M2
+
+* follower drain cascodes in own n-wells
+* With the drain at VSS, a follower's VSD is its whole source voltage, which
+* reached 2.05 V while the bias overshoots at ss, -40 C and 3.465 V.
+XKA VSS VSS sink_a sink_a sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the M1 cascode, so MB1 sees about M1's VSD
+XKB VSS VSS sink_b sink_b sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the M2 cascode
 
 * thick NMOS in isolated p-wells tied to their sources
 XM3 top_a battery_a source_a source_a sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1.6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ W/L 19, weak inversion for a steep stack
@@ -49,6 +55,8 @@ XWB1 VSS follow_a sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=100
 XWB2 VSS follow_b sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=100
 XWCA VSS drain_a sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
 XWCB VSS drain_b sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
+XWKA VSS sink_a sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
+XWKB VSS sink_b sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
 XWTOP VSS VAON sky130_fd_pr__model__parasitic__diode_pd2nw area=400 perim=110
 
 * isolated p-wells to deep n-well, deep n-well to substrate
@@ -68,6 +76,8 @@ Cw_drain_a drain_a VSS 2f
 Cw_drain_b drain_b VSS 2f
 Cw_follow_a follow_a VSS 3f
 Cw_follow_b follow_b VSS 3f
+Cw_sink_a sink_a VSS 2f
+Cw_sink_b sink_b VSS 2f
 Cw_battery_a battery_a VSS 4f
 Cw_battery_b battery_b VSS 4f
 Cw_gate_pa GATE_PA VSS 3f

@@ -15,11 +15,53 @@ X10 a9 a10 VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
 X11 a10 BOTTOM VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
 .ends slodrop_divider_unit
 
-.subckt slodrop_divider VCORE VAON VSS PD TRIM0 TRIM1 TRIM2 VDIV
+.subckt slodrop_divider VCORE VAON VSS PD EN VREF TRIM0 TRIM1 TRIM2 VDIV
 
 * power-down switch
 XMtop top PD VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ about 430 ohm at 1.62 V, +0.6 mV of threshold
 Xwell_top VSS VCORE sky130_fd_pr__model__parasitic__diode_pd2nw area=190 perim=100
+
+* comparator input held at VREF, and the mux open, from PD falling until the comparator has started
+* The comparator's start-up kicks its input by over 100 mV, and the string's
+* 0.5 us time constant would carry that kick past the sequencer's count. The
+* string runs on alone meanwhile and follows VCORE, so at the release VDIV
+* only shares its charge with the tap's 1.7 pF.
+XMpdp pdb PD VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpdn pdb PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrp run_b pdb VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ run_b = PD or not EN
+XMrq run_b EN VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrn run_b pdb rs VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrm rs EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* start-up timer
+* An RC of the string's own resistor and capacitor kinds, so it tracks the
+* string's time constant over corners. The bias overshoots for about 100 ns
+* after BIAS_OK, so a timer run from its current ends far too early.
+XMtt ttop run_b VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in PD, so the timer draws nothing there
+Xt14 ttop t13 VSS slodrop_divider_unit
+Xt13 t13 t12 VSS slodrop_divider_unit
+Xt12 t12 t11 VSS slodrop_divider_unit
+Xt11 t11 t10 VSS slodrop_divider_unit
+Xt10 t10 t9 VSS slodrop_divider_unit
+Xt9 t9 t8 VSS slodrop_divider_unit
+Xt8 t8 t7 VSS slodrop_divider_unit
+Xt7 t7 t6 VSS slodrop_divider_unit
+Xt6 t6 t5 VSS slodrop_divider_unit
+Xt5 t5 t4 VSS slodrop_divider_unit
+Xt4 t4 t3 VSS slodrop_divider_unit
+Xt3 t3 t2 VSS slodrop_divider_unit
+Xt2 t2 t1 VSS slodrop_divider_unit
+Xt1 t1 timer VSS slodrop_divider_unit
+XCt timer VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF on 630k, about 0.55 us to the inverter's trip
+XMtr timer run_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi1p done_b timer VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar on the slow ramp
+XMi1n done_b timer VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMi2p done done_b VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi2n done done_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* precharge switch
+Xnor_pre pre PD done VAON VSS slodrop_divider_nor2
+XMpre VDIV pre VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, takes the kick at the comparator's input
 
 * upper string, 17 units
 Xu17 top u16 VSS slodrop_divider_unit
@@ -87,14 +129,14 @@ XMinv1p trimb1 TRIM1 VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 XMinv1n trimb1 TRIM1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMinv2p trimb2 TRIM2 VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinv2n trimb2 TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xdec0 sel0 TRIM2 TRIM1 TRIM0 VAON VSS slodrop_divider_nor3
-Xdec1 sel1 TRIM2 TRIM1 trimb0 VAON VSS slodrop_divider_nor3
-Xdec2 sel2 TRIM2 trimb1 TRIM0 VAON VSS slodrop_divider_nor3
-Xdec3 sel3 TRIM2 trimb1 trimb0 VAON VSS slodrop_divider_nor3
-Xdec4 sel4 trimb2 TRIM1 TRIM0 VAON VSS slodrop_divider_nor3
-Xdec5 sel5 trimb2 TRIM1 trimb0 VAON VSS slodrop_divider_nor3
-Xdec6 sel6 trimb2 trimb1 TRIM0 VAON VSS slodrop_divider_nor3
-Xdec7 sel7 trimb2 trimb1 trimb0 VAON VSS slodrop_divider_nor3
+Xdec0 sel0 TRIM2 TRIM1 TRIM0 pre VAON VSS slodrop_divider_nor4
+Xdec1 sel1 TRIM2 TRIM1 trimb0 pre VAON VSS slodrop_divider_nor4
+Xdec2 sel2 TRIM2 trimb1 TRIM0 pre VAON VSS slodrop_divider_nor4
+Xdec3 sel3 TRIM2 trimb1 trimb0 pre VAON VSS slodrop_divider_nor4
+Xdec4 sel4 trimb2 TRIM1 TRIM0 pre VAON VSS slodrop_divider_nor4
+Xdec5 sel5 trimb2 TRIM1 trimb0 pre VAON VSS slodrop_divider_nor4
+Xdec6 sel6 trimb2 trimb1 TRIM0 pre VAON VSS slodrop_divider_nor4
+Xdec7 sel7 trimb2 trimb1 trimb0 pre VAON VSS slodrop_divider_nor4
 Xwell_dec VSS VAON sky130_fd_pr__model__parasitic__diode_pd2nw area=300 perim=80
 
 * tap switches
@@ -109,6 +151,14 @@ XMsw7 VDIV sel7 tap7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 
 * wire loads
 Cw_top top VSS 3f
+Cw_pre pre VSS 2f
+Cw_pdb pdb VSS 1f
+Cw_rs rs VSS 1f
+Cw_run_b run_b VSS 2f
+Cw_timer timer VSS 2f
+Cw_ttop ttop VSS 1f
+Cw_done_b done_b VSS 1f
+Cw_done done VSS 2f
 Cw_tap0 tap0 VSS 2f
 Cw_tap1 tap1 VSS 2f
 Cw_tap2 tap2 VSS 2f
@@ -131,12 +181,22 @@ Cw_sel6 sel6 VSS 2f
 Cw_sel7 sel7 VSS 2f
 .ends slodrop_divider
 
-* thick NOR3 for the decoder
-.subckt slodrop_divider_nor3 Y A B C VAON VSS
+* thick NOR4 for the decoder, the fourth input opens every tap switch
+.subckt slodrop_divider_nor4 Y A B C D VAON VSS
 XMpa s1 A VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpb s2 B s1 VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpc Y C s2 VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpc s3 C s2 VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpd Y D s3 VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMna Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMnb Y B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMnc Y C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends slodrop_divider_nor3
+XMnd Y D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends slodrop_divider_nor4
+
+* thick NOR2 for the precharge
+.subckt slodrop_divider_nor2 Y A B VAON VSS
+XMpa s1 A VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb Y B s1 VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMna Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnb Y B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends slodrop_divider_nor2

@@ -32,10 +32,10 @@ limit when the input crosses over.
 
 | Block | File | Contents |
 |---|---|---|
-| Divider | `spice/slodrop_divider.spice` | PD switch, 27-unit `res_high_po` string, eight trim taps, decoder and mux, MIM speed-up capacitor |
+| Divider | `spice/slodrop_divider.spice` | PD switch, 27-unit `res_high_po` string, eight trim taps, decoder and mux, MIM speed-up capacitor, start-up hold of VDIV at VREF with its RC timer |
 | Bias | `spice/slodrop_bias.spice` | beta multiplier, start-up, PD off-state, `BIAS_OK` |
-| Comparator | `spice/slodrop_comparator.spice` | input quad, isolated-well stacks, cascodes, mirror diodes, PD clamps |
-| Second stage | `spice/slodrop_stage2.spice` | push-pull mirrors, switched hysteresis current, PD preset of `OUT2` |
+| Comparator | `spice/slodrop_comparator.spice` | input quad, isolated-well stacks, drain cascodes, mirror diodes, PD clamps |
+| Second stage | `spice/slodrop_stage2.spice` | push-pull mirrors, steered hysteresis current, PD preset of `OUT2` |
 | Output | `spice/slodrop_output.spice` | Schmitt trigger, level-up shifters with presets, sequencer reset, `RST_N` driver |
 | Sequencer | `rtl/slodrop_sequencer.sv` | synchroniser and 12-clock count; `spice/slodrop_sequencer.spice` is generated from it |
 | Analog chain | `spice/slodrop_analog.spice` | the five analog blocks, `READY` as an input |
@@ -48,7 +48,7 @@ limit when the input crosses over.
 | VAON | supply | | always-on supply, 3.135 to 3.465 V |
 | VCORE | supply, sensed | | core rail, 1.8 V nominal, also supplies the sequencer |
 | VSS | ground | | common ground |
-| VREF | input | analog | 0.600 V reference, gate load only |
+| VREF | input | analog | 0.600 V reference; a gate load, except for about 0.7 us after each start, when VDIV is held at it |
 | CLK | input | VCORE | 10 MHz clock for the sequencer |
 | PD | input | VAON | 1 powers the detector down and holds `RST_N` low |
 | TRIM[2:0] | input | VAON | static threshold trim, code 4 is untrimmed, code 0 lowest |
