@@ -43,7 +43,6 @@ meas tran rst_final_v find v(rst_n) at=8u
 * wrong or missing events
 let missed_events = (ready_preset_v lt 0.7) + (release_vcore_v lt 1.3) + (ready_at_release_v gt 0.3)
 let missed_events = missed_events + (early_high_v gt 0.3) + (rst_final_v lt half)
-echo "release_vcore_v = $&release_vcore_v"
 echo "missed_events = $&missed_events"
 .endc
 .end

@@ -172,8 +172,8 @@ the VAON ramp, and the start-up bench saw the bias current step by 8% at that
 edge. The hysteresis switch stopped its current source when off, so the four
 bias units fell into triode and their channel charge kicked PBIAS at every
 output edge. The current is now steered to VSS by a second switch while off.
-The start-up figure at ss_cold went from 1.67 to 0.87 us, and the hysteresis
-current now flows all the time.
+The start-up figure at ss_cold went from 1.67 to 0.87 us. The hysteresis
+current now flows all the time, and the power bench gives 46.9 uW at tt.
 
 Start-up measured on the bias current
 -------------------------------------
@@ -187,3 +187,14 @@ current in the PBIAS and NBIAS diodes and holds it to 5% of its final value,
 and the battery nodes to 5% as before. At ss_cold the PD wake-up settles in
 0.88 us by the current, where the gate-voltage test had given 1.31 us
 (startup bench).
+
+Threshold sigma away from typical
+---------------------------------
+
+The sigma row is judged at tt only, where 30 samples give 7.27 mV. The same
+30 samples at the other corners (``signoff sim`` with ``--corner``) gave
+7.14 mV at ff_hot and 8.13 mV at ss_cold. The estimate also moves by about
+1 mV when devices are added or reordered in a netlist, because each device
+then draws other numbers, so 30 samples tell the ss_cold figure only to about
+plus or minus 1 mV. The margin at ss_cold is small, and a larger run there is
+worth making before the mirrors are drawn.

@@ -27,7 +27,7 @@ otherwise.
      - PD-driven presets put both shifter outputs at their masked level and
        ``out2`` at VAON.
      - wakeup bench (PD pulses of 50 ns and 5 us, VCORE back after PD):
-       ``masked_max_v`` 0.009 V at tt.
+       ``masked_max_v`` 0.001 V at tt, 0.010 V at ss_cold and 0.001 V at ff_hot.
    * - R2
      - During a VAON ramp with PD low the thick logic works from about 1.2 V,
        the bias from about 2.1 V, and ``rst_n`` follows VAON in between.
@@ -35,16 +35,15 @@ otherwise.
      - ``bias_ok`` term in the ``rst_n`` gate, and a stage 2 that reads VCORE
        low without bias current.
      - absent bench (VAON ramp from 0 with VCORE absent): ``rst_max_v``
-       0.012 V at tt.
+       0.011 V at tt, 0.018 V at ss_cold, 0.009 V at ff_hot.
    * - R3
      - With the thick NMOS bodies at VSS, body effect at ss_cold needs 3.0 to
        3.56 V for the battery and starves the stacks.
      - serious
      - M3, M4 and the battery diodes in isolated p-wells tied to their
        sources.
-     - Step deck at ss_cold on the analog chain at 1.62 V: M3 keeps 0.31 V of
-       VDS and the battery feeds 0.63 V of VSD. Threshold bench at ss_cold:
-       1621.2 mV.
+     - Stress bench at ss_cold, active at 1.71 V: M3 keeps 0.31 V of VDS.
+       Threshold bench at ss_cold: 1621.2 mV.
    * - R4
      - A drain cascode in the VAON n-well has 1.3 to 1.6 V of VSG and leaves
        M1 in triode.
@@ -54,15 +53,16 @@ otherwise.
        M2 0.03 V at 1.89 V, far above it, which only limits stack B's current
        there.
      - stress bench, which prints the VSD of M1 and M2 and the VDS of M3 and
-       M4 while active: M2 0.030 V at ff_hot. Delay at ff_hot 90.8 ns.
+       M4 while active: M2 0.030 V at ff_hot. Delay at ff_hot 91.1 ns.
    * - R5
      - The battery nodes recharge for 0.4 to 1 us after PD falls at ss_cold,
        so ``ready`` can release on a stale comparator.
      - serious
      - Battery feeds of 1.5 uA, a count of 12 after the synchroniser, the
        start-up figure extended to the battery nodes, and the presets of R1.
-     - startup bench (``settle_us`` 0.90 us at tt); wakeup bench with VCORE
-       50 mV below the threshold.
+     - startup bench: ``settle_us`` 0.74 us at tt, 0.86 us at ss_cold,
+       0.63 us at ff_hot. Wakeup bench with VCORE 51 mV below the threshold,
+       which also needed the start-up hold of VDIV (see the design notes).
    * - R6
      - At ss_cold and 18.5 mV of input overdrive, the planned 1.5 uA second
        stage gives ``out2`` only 0.15 to 0.26 uA, 125 to 215 ns.
@@ -70,7 +70,7 @@ otherwise.
      - Stage 2 at k = 2 and three battery feeds, so the stacks carry half
        again as much current. The delay row is still missed at ss_cold, see
        R15.
-     - delay bench: 97.4 ns at tt, 110.8 ns at ss_cold, 90.8 ns at ff_hot.
+     - delay bench: 96.2 ns at tt, 108.9 ns at ss_cold, 91.1 ns at ff_hot.
    * - R7
      - The mirrors add about 2 mV at the input and take the sigma budget past
        8 mV.
@@ -78,12 +78,12 @@ otherwise.
      - Mirror units long for a high overdrive, so their current mismatch stays
        low at 9 um2 (see R15), with the higher stack current dividing their
        share of the offset.
-     - threshold bench, 30 samples: 7.23 mV at tt.
+     - threshold bench, 30 samples: 7.27 mV at tt.
    * - R8
      - The top switch's on-resistance moves the threshold one way only.
      - minor
      - Switch below 700 ohm, counted as systematic.
-     - threshold bench: 1622.0 mV at tt, 1621.2 mV at ss_cold, 1623.8 mV at
+     - threshold bench: 1622.0 mV at tt, 1621.2 mV at ss_cold, 1623.9 mV at
        ff_hot.
    * - R9
      - Reversing the tap order moves code 4 by one step, which stays inside
@@ -104,7 +104,7 @@ otherwise.
      - minor
      - The noise bench adds 4kT times a replica switch's on-resistance and
        prints that part.
-     - noise bench: ``switch_uvrms`` 57.7 uV of 503 uV at tt.
+     - noise bench: ``switch_uvrms`` 57.7 uV of 515.5 uV at tt.
    * - R12
      - A capacitive ratio error of a few percent costs 1 to 2 mV of the
        overdrive for the whole delay.
@@ -118,7 +118,7 @@ otherwise.
        current, which no row limits.
      - minor
      - Reported only.
-     - absent bench: ``iaon_absent_ua`` 14.5 uA at tt.
+     - absent bench: ``iaon_absent_ua`` 18.4 uA at tt.
    * - R14
      - VCORE ramping slowly with PD low: the sequencer's reset never rises,
        and the flops start in any state, with ``ready`` possibly set or the
@@ -129,8 +129,8 @@ otherwise.
        every corner.
      - vcore_ramp bench (flops preset to 1 at 1.0 V, VCORE ramped to the
        corner's level over 5 us), the project's own row
-       ``vcore_ramp_reset``: reset released at 1.384 V at tt and 1.348 V at
-       ss_cold, no missed event.
+       ``vcore_ramp_reset``: reset released at 1.384 V at tt, 1.348 V at
+       ss_cold and 1.423 V at ff_hot, no missed event.
    * - R15
      - Mirrors sized for the sigma budget put a large gate capacitance on
        ``gate_pa`` and ``gate_nb``, and the lag makes the 100 ns delay
@@ -138,7 +138,7 @@ otherwise.
      - serious
      - Three sizings were run (see the design notes). The chosen one keeps
        9 um2 long units and three battery feeds.
-     - delay and threshold benches. Still open at ss_cold (110.8 ns) and on
+     - delay and threshold benches. Still open at ss_cold (108.9 ns) and on
        the pending list.
    * - R16
      - The headroom budget leaves out the stack's top diode, which at ss_cold
@@ -148,5 +148,4 @@ otherwise.
        ``gate_pa`` diode sits on its own folded branch, so it costs the stack
        no headroom.
      - stress bench at ss_cold, active at 1.71 V: M3 keeps 0.31 V and M4
-       0.28 V of VDS. The step deck at ss_cold gives M3 0.31 V at the
-       threshold.
+       0.28 V of VDS.

@@ -56,7 +56,35 @@ limit when the input crosses over.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), with kit
+junction areas and estimated wire loads, and was printed by
+`signoff sim signoff/slodrop.toml BENCH --corner CORNER` on the circuits of
+this revision. CI's `signoff run` repeats all of them. The threshold sigma is
+30 fixed-seed mismatch samples at tt, as the row asks.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Delay, 1 ns step to 50 mV below the threshold | at most 100 ns | 96.2 ns | **108.9 ns, missed** | 91.1 ns | delay |
+| Delay, stretch | at most 60 ns | 96.2 ns, missed | 108.9 ns, missed | 91.1 ns, missed | delay |
+| Falling threshold, trim code 4 | 1600 to 1640 mV | 1622.0 mV | 1621.2 mV | 1623.9 mV | threshold |
+| Threshold sigma | at most 8 mV | 7.27 mV | | | threshold |
+| Hysteresis | 20 to 50 mV | 27.0 mV | 22.9 mV | 41.1 mV | threshold |
+| Droop record, wrong or late events | 0 | 0 | 0 | 0 | droop |
+| Highest `rst_n` with VCORE absent | at most 0.3 V | 0.011 V | 0.018 V | 0.009 V | absent |
+| Thin-oxide stress | at most 1.95 V | 1.443 V | 1.545 V | 1.318 V | stress |
+| Power-down VAON current | at most 100 nA | | | 19.8 nA | pdcurrent |
+| Power-down VCORE current | reported | | | 1556 nA | pdcurrent |
+| Wake-up, PD falling to valid `rst_n` | at most 2 us | 1.39 us | 1.43 us | 1.39 us | wakeup |
+| Highest `rst_n` before release | at most 0.3 V | 0.001 V | 0.010 V | 0.001 V | wakeup |
+| Start-up, bias and battery nodes within 5% | at most 1.2 us | 0.74 us | 0.86 us | 0.63 us | startup |
+| Active power, clock running | at most 50 uW | 46.9 uW | | | power |
+| Input noise to 10 MHz, stretch (estimate from .noise) | at most 500 uV | 515.5 uV, missed | 510.7 uV, missed | 549.9 uV, missed | noise |
+| Sequencer reset on a slow VCORE ramp, wrong events (own row) | 0 | 0 | 0 | 0 | vcore_ramp |
+
+The model's agreement, the sequencer's own bench and reset test, and its
+OpenROAD flow have no bench yet. These rows, the missed delay at ss_cold, the
+comparator's layout and the planted faults are listed in `signoff/pending`.
+Stretch rows gate nothing.
 
 ## Using it
 
