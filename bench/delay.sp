@@ -19,7 +19,7 @@ save v(vcore) v(rst_n) v(vaon)
 tran 100n 483u
 let half = v(vaon)[0] / 2
 set half = "$&half"
-meas tran vfall find v(vcore) when v(rst_n)=$half fall=1
+meas tran vfall find v(vcore) when v(rst_n)=$half fall=1 from=3u
 let level = vfall - 0.05
 set vfall = "$&vfall"
 set level = "$&level"

@@ -15,8 +15,9 @@ tran 100n 975u
 
 let half = v(vaon)[0] / 2
 set half = "$&half"
-meas tran vfall find v(vcore) when v(rst_n)=$half fall=1
-meas tran vrise find v(vcore) when v(rst_n)=$half rise=1
+* each edge only within its own ramp, so a start-up edge can't stand in for it
+meas tran vfall find v(vcore) when v(rst_n)=$half fall=1 from=5u to=485u
+meas tran vrise find v(vcore) when v(rst_n)=$half rise=1 from=495u to=975u
 
 let vth_fall_mv = vfall * 1000
 let vth_rise_mv = vrise * 1000

@@ -119,7 +119,9 @@ A wake-up with VCORE 51 mV below the threshold released ``rst_n`` at ss_cold
 of M1 and MB2 rise by about 2 V in 100 ns, and the gate capacitance of the two
 50 um2 devices carries the step onto VDIV. VDIV jumped from 0.55 to 0.69 V,
 and the string, whose time constant is about 0.6 us at ss_cold, brought it
-back below the trip point only after the sequencer's count had ended.
+back below the trip point only after the sequencer's count had ended. The VDIV
+figures in this section come from step decks built from the wakeup, startup
+and stress benches at ss_cold.
 
 Three fixes were tried before the one that was kept:
 
@@ -135,7 +137,8 @@ Three fixes were tried before the one that was kept:
 - Holding the tap at VREF until a timer ends. This handled the wake-up, but a
   VCORE that ramps during the hold leaves the capacitors charged for the wrong
   ratio. In the stress bench VCORE ramps to 1.98 V just as the hold ends, VDIV
-  overshot to 0.97 V, and MB2's VSD reached 2.01 V at ss, -40 C and 3.465 V.
+  overshot to 0.97 V, and MB2's VSD reached 2.01 V at ss, -40 C, 3.465 V and a
+  healthy VCORE of 1.89 V.
 
 Now every tap switch is open and VDIV is held at VREF from PD falling until a
 timer ends, so the comparator takes its start-up kick at low impedance while
@@ -198,3 +201,14 @@ The sigma row is judged at tt only, where 30 samples give 7.27 mV. The same
 then draws other numbers, so 30 samples tell the ss_cold figure only to about
 plus or minus 1 mV. The margin at ss_cold is small, and a larger run there is
 worth making before the mirrors are drawn.
+
+Bias start-up overshoot
+-----------------------
+
+After PD falls, the boost in the bias pulls PBIAS about 0.5 V past its final
+value for about 100 ns at ss_cold (1.28 V against 1.81 V), so every bias unit
+briefly carries several times its current. The divider's hold timer is an RC
+rather than a bias-current timer, and the battery followers have cascodes,
+partly because of this overshoot. The boost itself has not been changed yet:
+a gentler boost slows the start-up figure, which is 0.86 us at ss_cold against
+1.2 us, and it is left for the corners and mismatch work.

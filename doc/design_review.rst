@@ -49,9 +49,8 @@ otherwise.
        M1 in triode.
      - serious
      - Cascodes in their own n-wells tied to their sources, and widened to
-       w=4 l=1. At ff_hot M1 and M2 still keep only 0.10 V at the threshold, and
-       M2 0.03 V at 1.89 V, far above it, which only limits stack B's current
-       there.
+       w=4 l=1. At ff_hot M2 keeps only 0.03 V of VSD at 1.89 V, far above
+       the threshold, which only limits stack B's current there.
      - stress bench, which prints the VSD of M1 and M2 and the VDS of M3 and
        M4 while active: M2 0.030 V at ff_hot. Delay at ff_hot 91.1 ns.
    * - R5

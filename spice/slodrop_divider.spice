@@ -26,12 +26,12 @@ Xwell_top VSS VCORE sky130_fd_pr__model__parasitic__diode_pd2nw area=190 perim=1
 * 0.5 us time constant would carry that kick past the sequencer's count. The
 * string runs on alone meanwhile and follows VCORE, so at the release VDIV
 * only shares its charge with the tap's 1.7 pF.
-XMpdp pdb PD VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpdn pdb PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpdp pdb PD VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMpdn pdb PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 XMrp run_b pdb VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ run_b = PD or not EN
-XMrq run_b EN VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrn run_b pdb rs VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMrm rs EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrq run_b EN VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum NAND
+XMrn run_b pdb rs VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum NAND
+XMrm rs EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum NAND
 
 * start-up timer
 * An RC of the string's own resistor and capacitor kinds, so it tracks the
@@ -52,12 +52,12 @@ Xt4 t4 t3 VSS slodrop_divider_unit
 Xt3 t3 t2 VSS slodrop_divider_unit
 Xt2 t2 t1 VSS slodrop_divider_unit
 Xt1 t1 timer VSS slodrop_divider_unit
-XCt timer VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF on 630k, about 0.55 us to the inverter's trip
-XMtr timer run_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCt timer VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF on 630k, about 0.7 us to the inverter's trip at ss_cold
+XMtr timer run_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties 1.3 pF within a 50 ns PD pulse
 XMi1p done_b timer VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar on the slow ramp
-XMi1n done_b timer VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMi2p done done_b VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMi2n done done_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMi1n done_b timer VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as the PMOS
+XMi2p done done_b VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, squares the slow edge
+XMi2n done done_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 
 * precharge switch
 Xnor_pre pre PD done VAON VSS slodrop_divider_nor2
