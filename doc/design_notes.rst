@@ -111,6 +111,12 @@ The Schmitt trigger's input devices were first sized as a balanced pair
 trip costs several nanoseconds. The PMOS side is now weak and the NMOS side
 strong, which puts the rising trip at about 1.1 V at tt.
 
+At ss_cold the rising trip is higher, about 1.25 V. In a step deck built from
+the delay bench at ss_cold, ``out2`` reached 1.1 V 98.5 ns after the step and
+``rst_n`` fell at 109.8 ns. Making the Schmitt's PMOS longer to lower the trip
+made the delay worse (113.2 ns at l=2, 120.6 ns at l=4), because their gate
+area loads ``out2`` more than the lower trip saves, so l=1 was kept.
+
 Comparator start-up kick on the divider
 ---------------------------------------
 

@@ -10,7 +10,7 @@ The comparator's input stage is a source cross-coupled quad of `pfet_01v8`
 devices, each in its own n-well tied to its source, stacked on thick NMOS
 devices in isolated p-wells. Neither device of a stack carries body effect, so
 two gate-source drops fit under a 3.135 V supply at -40 C, and the stage draws
-about a microamp per stack at rest while its current grows without a tail
+about 1.5 uA per stack at rest at tt (three bias units) while its current grows without a tail
 limit when the input crosses over.
 
 ## Block diagram
