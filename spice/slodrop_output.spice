@@ -49,10 +49,14 @@ XVHP vcore_hold vcore_ok VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.2
 XVHN vcore_hold vcore_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
 
 * sequencer reset
+* BIAS_OK is the third input, so every bias start resets the sequencer. Without
+* it a VAON ramp with VCORE already up found READY set from before the ramp.
 XQP1 seq_hold pd_n VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum NAND
 XQP2 seq_hold vcore_ok VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum NAND
+XQP3 seq_hold BIAS_OK VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum NAND
 XQN1 seq_hold pd_n seq_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum NAND
-XQN2 seq_mid vcore_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum NAND
+XQN2 seq_mid vcore_ok seq_low VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum NAND
+XQN3 seq_low BIAS_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum NAND
 * The pull-up sits in its own n-well on VCORE. A VAON-high gate turns it off
 * hard, so it never fights the pull-down and draws no VCORE current in reset.
 XQRP SEQ_RST_N seq_hold VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, 30 fF of RESET_B
