@@ -1,6 +1,12 @@
 * analog chain fixture: reference, trim code 4, ready and loads
 * The bench itself drives VAON, VCORE and PD (nodes vaon, vcore, pd).
 
+* Configurations that list a block as a cell swap in their own copy of it.
+.include $ROOT/spice/slodrop_divider.spice
+.include $ROOT/spice/slodrop_bias.spice
+.include $ROOT/spice/slodrop_comparator.spice
+.include $ROOT/spice/slodrop_stage2.spice
+.include $ROOT/spice/slodrop_output.spice
 .include $ROOT/spice/slodrop_analog.spice
 
 Vref vref_source 0 0.6

@@ -48,42 +48,4 @@ XSB battery_b PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 XSC follow_a PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XSD follow_b PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
-* n-well diodes to the substrate
-XWM1 VSS source_a sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=100
-XWM2 VSS source_b sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=100
-XWB1 VSS follow_a sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=100
-XWB2 VSS follow_b sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=100
-XWCA VSS drain_a sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
-XWCB VSS drain_b sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
-XWKA VSS sink_a sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
-XWKB VSS sink_b sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
-XWTOP VSS VAON sky130_fd_pr__model__parasitic__diode_pd2nw area=400 perim=110
-
-* isolated p-wells to deep n-well, deep n-well to substrate
-* The p-well junctions are fixed capacitors because the kit's pw2dn diode, with
-* its 1 nohm series resistance on a high-impedance anode, leaves ngspice's matrix
-* singular. Each is pw2dn's zero-bias value for a 130 um2 well at 1.5 V reverse.
-Cpw_source_a source_a VAON 45f
-Cpw_source_b source_b VAON 45f
-Cpw_follow_a follow_a VAON 45f
-Cpw_follow_b follow_b VAON 45f
-XDNW VSS VAON sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=130
-
-* wire loads
-Cw_source_a source_a VSS 4f
-Cw_source_b source_b VSS 4f
-Cw_drain_a drain_a VSS 2f
-Cw_drain_b drain_b VSS 2f
-Cw_follow_a follow_a VSS 3f
-Cw_follow_b follow_b VSS 3f
-Cw_sink_a sink_a VSS 2f
-Cw_sink_b sink_b VSS 2f
-Cw_battery_a battery_a VSS 4f
-Cw_battery_b battery_b VSS 4f
-Cw_gate_pa GATE_PA VSS 3f
-Cw_top_a top_a VSS 2f
-Cw_top_b top_b VSS 2f
-Cw_diode_a diode_a VSS 2f
-Cw_gate_nb GATE_NB VSS 3f
-
 .ends slodrop_comparator

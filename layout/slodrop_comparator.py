@@ -1,0 +1,508 @@
+"""Slodrop comparator core on klayout.db: python3 layout/slodrop_comparator.py OUT.gds"""
+import sys
+from collections import defaultdict
+
+import klayout.db as db
+
+# Device sizes in um, as in spice/slodrop_comparator.spice
+INPUT_W, INPUT_L = 60, 0.84           # M1 M2 MB1 MB2
+INPUT_UNITS, INPUT_FINGERS = 2, 4     # units per device, fingers per unit
+STACK_W, STACK_L = 30, 1.6            # M3 M4 MD1 MD2
+STACK_UNITS, STACK_FINGERS = 1, 4
+FOLLOWER_CASCODE_W, FOLLOWER_CASCODE_L, FOLLOWER_CASCODE_FINGERS = 4, 1, 2   # XKA XKB
+DRAIN_CASCODE_W, DRAIN_CASCODE_L, DRAIN_CASCODE_FINGERS = 4, 1, 2            # XCA XCB
+FEED_W, FEED_L, FEED_FINGERS = 4, 8, 1                   # XFA1-3 XFB1-3, one unit each
+FEED_ORDER = "ABBAAB"
+LOAD_W, LOAD_L, LOAD_FINGERS = 20, 1, 4                  # XLA XLB
+DIODE_W, DIODE_L, DIODE_UNITS = 1.5, 6, 2                # XNA XNB XFN
+FOLD_W, FOLD_L = 1.5, 6                                  # XPA
+CLAMP_W, CLAMP_L = 1, 0.5                                # XSA XSB XSC XSD
+
+# GDS layers
+NWELL, DNWELL, DIFF, TAP = (64, 20), (64, 18), (65, 20), (65, 44)
+POLY, LICON, NPC, NSDM, PSDM, HVI = (66, 20), (66, 44), (95, 20), (93, 44), (94, 20), (75, 20)
+LI, MCON, MET1, VIA1, MET2, VIA2, MET3 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# Drawing rules used below, um
+CUT = 0.17            # licon and mcon
+SD = 0.29             # contacted source or drain strip
+TAP_W, TAP_GAP = 0.29, 0.4
+STRIP = 0.26          # metal1 on a strip, and every riser
+BAR_GAP, BAR_H, ENDCAP = 0.155, 0.33, 0.13
+TRACK_W, TRACK_PITCH, TRACK_MARGIN = 0.3, 0.6, 0.45
+LANE_W, LANE_PITCH = 0.4, 0.8
+LV_WELL, MV_WELL = 0.2, 0.35          # n-well around diffusion
+LV_WELL_SPACE, MV_WELL_SPACE = 1.27, 2.0
+ROW_GAP = 0.7                         # between units that share a well or the substrate
+HOLE_MARGIN, HOLE_SPACE, DEEP_ENCLOSURE, DEEP_RING = 0.6, 1.2, 1.1, 0.45
+DEEP_TO_WELL = 4.5
+GUARD_GAP = 0.63
+RING_W = 0.5
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def cuts(low, high, margin, pitch):
+    """Lower edges of a row of cuts centred in [low, high]."""
+    count = max(1, int((high - low - 2 * margin - CUT) / pitch + 1e-6) + 1)
+    start = snap(low + (high - low - (count - 1) * pitch - CUT) / 2)
+    return [snap(start + n * pitch) for n in range(count)]
+
+
+class Shapes:
+    def __init__(self):
+        self.boxes = []
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.boxes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def strip(shapes, x, low, high, margin):
+    """Contacts up to metal1 on a vertical strip of diffusion; returns metal1's ends."""
+    licons = cuts(low, high, margin, 0.34)
+    for y in licons:
+        shapes.add(LICON, x - CUT / 2, y, x + CUT / 2, y + CUT)
+    shapes.add(LI, x - CUT / 2, licons[0] - 0.1, x + CUT / 2, licons[-1] + CUT + 0.1)
+    mcons = cuts(licons[0], licons[-1] + CUT, 0, 0.36)
+    for y in mcons:
+        shapes.add(MCON, x - CUT / 2, y, x + CUT / 2, y + CUT)
+    shapes.add(MET1, x - STRIP / 2, mcons[0] - 0.06, x + STRIP / 2, mcons[-1] + CUT + 0.06)
+    return mcons[0] - 0.06, mcons[-1] + CUT + 0.06
+
+
+class Unit:
+    """One transistor of nf fingers with its body tap on the left, source side up.
+
+    Sources and the tap leave upwards, drains downwards, the gate on the side given.
+    A tied unit (a dummy) takes every pin upwards.
+    """
+
+    def __init__(self, kind, w, l, fingers, gate_up, tied=False, own_well=False, tap=True):
+        self.kind, self.w, self.l, self.fingers = kind, w, l, fingers
+        self.shapes, self.pins = Shapes(), []
+        s = self.shapes
+        width = fingers * l + (fingers + 1) * SD
+        self.width = width
+        tap_x = -TAP_GAP - TAP_W / 2
+        left = tap_x - TAP_W / 2 if tap else 0
+        diff_implant, tap_implant = (PSDM, NSDM) if kind.endswith("pfet") else (NSDM, PSDM)
+        s.add(DIFF, 0, 0, width, w)
+        s.add(diff_implant, -0.2 if tap else -0.125, -0.125, width + 0.125, w + 0.125)
+        if tap:
+            s.add(TAP, tap_x - TAP_W / 2, 0, tap_x + TAP_W / 2, w)
+            s.add(tap_implant, tap_x - TAP_W / 2 - 0.125, -0.125, -0.2, w + 0.125)
+        if own_well:
+            margin = LV_WELL if kind == "pfet" else MV_WELL
+            s.add(NWELL, left - margin, -margin, width + margin, w + margin)
+        self.active = (left, 0, width, w)
+
+        # source and drain strips, then the tap
+        centres = [SD / 2 + k * (l + SD) for k in range(fingers + 1)]
+        for k, x in enumerate(centres):
+            low, high = strip(s, x, 0, w, 0.065)
+            role = "D" if k % 2 else "S"
+            up = role == "S" or tied
+            self.pins.append((role, x, high if up else low, 1 if up else -1))
+        if tap:
+            low, high = strip(s, tap_x, 0, w, 0.125)
+            self.pins.append(("B", tap_x, high, 1))
+
+        # gate fingers joined by a contacted bar; its riser sits over a strip that leaves the other way
+        bar = w + BAR_GAP if gate_up else -BAR_GAP - BAR_H
+        for k in range(fingers):
+            x = SD + k * (l + SD)
+            s.add(POLY, x, -ENDCAP if gate_up else bar, x + l, bar + BAR_H if gate_up else w + ENDCAP)
+        s.add(POLY, SD, bar, width - SD, bar + BAR_H)
+        ly = bar + 0.08
+        xs = cuts(SD, width - SD, 0.05, 0.34)
+        for x in xs:
+            s.add(LICON, x, ly, x + CUT, ly + CUT)
+        s.add(NPC, xs[0] - 0.1, ly - 0.1, xs[-1] + CUT + 0.1, ly + CUT + 0.1)
+        odd = [x for k, x in enumerate(centres) if (k % 2 == 1) == gate_up]
+        gx = min(odd, key=lambda x: abs(x - width / 2))
+        s.add(LI, min(xs[0] - 0.08, gx - CUT / 2), ly, max(xs[-1] + CUT + 0.08, gx + CUT / 2), ly + CUT)
+        s.add(MCON, gx - CUT / 2, ly, gx + CUT / 2, ly + CUT)
+        s.add(MET1, gx - STRIP / 2, ly - 0.06, gx + STRIP / 2, ly + CUT + 0.06)
+        if tied and gate_up:
+            s.add(MET1, gx - STRIP / 2, 0, gx + STRIP / 2, ly)
+        self.pins.append(("G", gx, ly + CUT + 0.06 if gate_up else ly - 0.06, 1 if gate_up else -1))
+
+        boxes = self.shapes.boxes
+        self.low = min(b[2] for b in boxes)
+        self.high = max(b[4] for b in boxes)
+
+
+class Placed:
+    def __init__(self, unit, nets, x, flip):
+        self.unit, self.nets, self.x, self.flip = unit, nets, x, flip
+        self.y = 0
+
+    def map(self, x, y):
+        return self.x + x, self.y + (-y if self.flip else y)
+
+    @property
+    def low(self):
+        return self.y + (-self.unit.high if self.flip else self.unit.low)
+
+    @property
+    def high(self):
+        return self.y + (-self.unit.low if self.flip else self.unit.high)
+
+    def active(self):
+        x1, y1, x2, y2 = self.unit.active
+        (a, b), (c, d) = self.map(x1, y1), self.map(x2, y2)
+        return min(a, c), min(b, d), max(a, c), max(b, d)
+
+    def pins(self):
+        for role, x, y, direction in self.unit.pins:
+            gx, gy = self.map(x, y)
+            yield self.nets[role], gx, gy, -direction if self.flip else direction
+
+
+def row(entries, gap, flip):
+    """Units side by side, centred on x = 0. entries: (unit, {role: net})."""
+    placed, x = [], 0
+    for unit, nets in entries:
+        left = unit.active[0]
+        placed.append(Placed(unit, nets, x - left, flip))
+        x += unit.width - left + gap
+    shift = snap((x - gap) / 2)
+    for one in placed:
+        one.x = snap(one.x - shift)
+    return placed
+
+
+def nets(d, g, s):
+    return {"D": d, "G": g, "S": s, "B": s}
+
+
+INPUT = {"M1": nets("drain_a", "VDIV", "source_a"), "M2": nets("drain_b", "VREF", "source_b"),
+         "MB1": nets("sink_a", "VREF", "follow_a"), "MB2": nets("sink_b", "VDIV", "follow_b")}
+STACK = {"MD1": nets("battery_a", "battery_a", "follow_a"), "M3": nets("top_a", "battery_a", "source_a"),
+         "M4": nets("top_b", "battery_b", "source_b"), "MD2": nets("battery_b", "battery_b", "follow_b")}
+DUMMY = {"D": "VSS", "G": "VSS", "S": "VSS", "B": "VSS"}
+
+
+def unit(kind, w, l, fingers, units=1, **options):
+    return Unit(kind, snap(w / units / fingers), l, fingers, **options)
+
+
+def nmos_row():
+    """Clamps outside, the three mirror devices interleaved ABC CBA in the middle."""
+    clamp = unit("mvnfet", CLAMP_W, CLAMP_L, 1, gate_up=False)
+    diode = unit("mvnfet", DIODE_W, DIODE_L, 1, DIODE_UNITS, gate_up=False)
+    mirrors = [(diode, nets("diode_a", "diode_a", "VSS")), (diode, nets("GATE_PA", "diode_a", "VSS")),
+               (diode, nets("GATE_NB", "GATE_NB", "VSS"))]
+    middle = []
+    for n in range(DIODE_UNITS):
+        middle += mirrors if n % 2 == 0 else mirrors[::-1]
+    return row([(clamp, nets("follow_a", "PD", "VSS")), (clamp, nets("battery_a", "PD", "VSS"))] + middle
+               + [(clamp, nets("battery_b", "PD", "VSS")), (clamp, nets("follow_b", "PD", "VSS"))], ROW_GAP, True)
+
+
+def cascode_row():
+    follower = unit("mvpfet", FOLLOWER_CASCODE_W, FOLLOWER_CASCODE_L, FOLLOWER_CASCODE_FINGERS, gate_up=False,
+                    own_well=True)
+    drain = unit("mvpfet", DRAIN_CASCODE_W, DRAIN_CASCODE_L, DRAIN_CASCODE_FINGERS, gate_up=False, own_well=True)
+    return row([(follower, nets("VSS", "VSS", "sink_a")), (drain, nets("diode_a", "VSS", "drain_a")),
+                (drain, nets("GATE_NB", "VSS", "drain_b")), (follower, nets("VSS", "VSS", "sink_b"))],
+               2 * MV_WELL + MV_WELL_SPACE, False)
+
+
+def quad_rows():
+    """ABCD over DCBA, repeated mirror-wise, so that every device's centroid is the array's."""
+    order = ["M1", "M2", "MB1", "MB2"]
+    top, bottom = [], []
+    for n in range(INPUT_UNITS // 2):
+        first, second = (order, order[::-1]) if n % 2 == 0 else (order[::-1], order)
+        top += first
+        bottom += second
+    active = unit("pfet", INPUT_W, INPUT_L, INPUT_FINGERS, INPUT_UNITS, gate_up=True, own_well=True)
+    dummy = unit("pfet", INPUT_W, INPUT_L, INPUT_FINGERS, INPUT_UNITS, gate_up=True, tied=True, own_well=True)
+    gap = 2 * LV_WELL + LV_WELL_SPACE
+    return [row([(dummy, DUMMY)] + [(active, INPUT[name]) for name in names] + [(dummy, DUMMY)], gap, False)
+            for names in (top, bottom)]
+
+
+def stack_row():
+    stack = unit("mvnfet", STACK_W, STACK_L, STACK_FINGERS, STACK_UNITS, gate_up=False)
+    return row([(stack, STACK[name]) for name in ("MD1", "M3", "M4", "MD2")] * STACK_UNITS,
+               2 * HOLE_MARGIN + HOLE_SPACE, True)
+
+
+def load_row():
+    load = unit("mvpfet", LOAD_W, LOAD_L, LOAD_FINGERS, gate_up=False, tap=False)
+    fold = unit("mvpfet", FOLD_W, FOLD_L, 1, gate_up=False, tap=False)
+    return row([(load, nets("top_a", "top_a", "VAON")), (fold, nets("GATE_PA", "GATE_PA", "VAON")),
+                (load, nets("top_b", "top_b", "VAON"))], ROW_GAP, False)
+
+
+def feed_row():
+    feed = unit("mvpfet", FEED_W, FEED_L, FEED_FINGERS, gate_up=False, tap=False)
+    drains = {"A": "battery_a", "B": "battery_b"}
+    return row([(feed, nets(drains[side], "PBIAS", "VAON")) for side in FEED_ORDER], ROW_GAP, True)
+
+
+def build():
+    quad_top, quad_bottom = quad_rows()
+    return {"nmos": nmos_row(), "cascodes": cascode_row(), "quad_bottom": quad_bottom, "quad_top": quad_top,
+            "stacks": stack_row(), "loads": load_row(), "feeds": feed_row()}
+
+
+ORDER = ["VSS", "PD", "source_a", "source_b", "follow_a", "follow_b", "drain_a", "drain_b", "sink_a", "sink_b",
+         "top_a", "top_b", "battery_a", "battery_b", "diode_a", "GATE_NB", "GATE_PA", "VDIV", "VREF", "PBIAS"]
+LANES = {"VDIV": -1, "source_a": -2, "follow_a": -3, "drain_a": -4, "sink_a": -5, "top_a": -6, "battery_a": -7,
+         "diode_a": -8, "GATE_PA": -9,
+         "VREF": 1, "source_b": 2, "follow_b": 3, "drain_b": 4, "sink_b": 5, "top_b": 6, "battery_b": 7,
+         "GATE_NB": 8, "PBIAS": 9}
+PORTS = ["VAON", "VSS", "PD", "VDIV", "VREF", "PBIAS", "GATE_PA", "GATE_NB"]
+
+
+class Channel:
+    """Horizontal metal2 tracks, one a net, fed by metal1 risers from one row."""
+
+    def __init__(self, placed, direction):
+        self.placed, self.direction = placed, direction
+        found = {net for net, _, _ in self.risers}
+        self.nets = [net for net in ORDER if net in found]
+        self.height = 2 * TRACK_MARGIN + (len(self.nets) - 1) * TRACK_PITCH
+        self.tracks = {}
+
+    @property
+    def risers(self):
+        return [(net, x, y) for one in self.placed for net, x, y, d in one.pins() if d == self.direction]
+
+    def place(self, low):
+        """Tracks from low upwards, the first nearest to its row."""
+        names = self.nets if self.direction == 1 else self.nets[::-1]
+        self.tracks = {net: snap(low + TRACK_MARGIN + n * TRACK_PITCH) for n, net in enumerate(names)}
+
+
+def draw(path):
+    rows = build()
+    shapes = Shapes()
+    add = shapes.add
+
+    # vertical stacking, bottom to top
+    channels, rails = [], {}
+    y = 0.0
+    ring_bottom = y
+    y += RING_W + 1.0
+
+    def place_row(name, low):
+        placed = rows[name]
+        base = snap(low - min(one.low - one.y for one in placed))
+        for one in placed:
+            one.y = base
+        return max(one.high for one in placed)
+
+    def channel(name, direction, low):
+        one = Channel(rows[name], direction)
+        one.place(low)
+        channels.append(one)
+        return low + one.height
+
+    rails["VSS"] = (ring_bottom, ring_bottom + RING_W)
+    y = place_row("nmos", y)
+    y = channel("nmos", 1, y)
+    y = channel("cascodes", -1, y + 0.3)
+    y = place_row("cascodes", y)
+    y = channel("cascodes", 1, y)
+    y = channel("quad_bottom", -1, y + 0.3)
+    y = place_row("quad_bottom", y)
+    y = channel("quad_bottom", 1, y)
+    y = channel("quad_top", -1, y + 0.3)
+    y = place_row("quad_top", y)
+    quad_well_top = max(one.active()[3] for one in rows["quad_top"]) + LV_WELL
+    y = channel("quad_top", 1, y)
+
+    stack_channel = Channel(rows["stacks"], -1)
+    holes_low = quad_well_top + DEEP_TO_WELL + DEEP_ENCLOSURE + 0.1
+    stack_active_low = min(one.active()[1] for one in rows["stacks"])
+    # the hole starts HOLE_MARGIN below the active area; channel tracks sit below the deep n-well ring
+    shift = max(holes_low + HOLE_MARGIN, y + 0.6 + stack_channel.height + DEEP_RING + DEEP_ENCLOSURE + HOLE_MARGIN)
+    base = shift - stack_active_low
+    for one in rows["stacks"]:
+        one.y = snap(base)
+    holes = [(a - HOLE_MARGIN, b - HOLE_MARGIN, c + HOLE_MARGIN, d + HOLE_MARGIN)
+             for a, b, c, d in (one.active() for one in rows["stacks"])]
+    deep = (min(h[0] for h in holes) - DEEP_ENCLOSURE, min(h[1] for h in holes) - DEEP_ENCLOSURE,
+            max(h[2] for h in holes) + DEEP_ENCLOSURE, max(h[3] for h in holes) + DEEP_ENCLOSURE)
+    stack_channel.place(deep[1] - DEEP_RING - 0.3 - stack_channel.height)
+    channels.append(stack_channel)
+    y = max(max(one.high for one in rows["stacks"]), deep[3] + DEEP_RING)
+    y = channel("stacks", 1, y)
+    y = channel("loads", -1, y + 0.3)
+    y = place_row("loads", y)
+    rail_low = y + 0.3
+    rails["VAON"] = (rail_low, rail_low + RING_W)
+    y = place_row("feeds", rail_low + RING_W + 0.3)
+    y = channel("feeds", 1, y)
+    ring_top = y + 1.0
+
+    # lanes join the tracks of a net in several channels
+    half_width = max(max(abs(one.active()[0]), abs(one.active()[2])) for placed in rows.values() for one in placed)
+    half_width = max(half_width, abs(deep[0]) + DEEP_RING, abs(deep[2]) + DEEP_RING) + 1.0
+    lane_x = {net: snap((half_width + (abs(k) - 1) * LANE_PITCH) * (1 if k > 0 else -1)) for net, k in LANES.items()}
+    ring_inner = half_width + len([k for k in LANES.values() if k > 0]) * LANE_PITCH + 0.6
+    ring_x = ring_inner + RING_W / 2
+    spans = defaultdict(list)
+    for one in channels:
+        for net, track in one.tracks.items():
+            spans[net].append(track)
+
+    # devices
+    for placed in rows.values():
+        for one in placed:
+            for layer, x1, y1, x2, y2 in one.unit.shapes.boxes:
+                (a, b), (c, d) = one.map(x1, y1), one.map(x2, y2)
+                add(layer, a, b, c, d)
+
+    # wells and the thick-oxide marker
+    vaon_rows = rows["loads"] + rows["feeds"]
+    well = (min(min(one.active()[0] for one in vaon_rows) - MV_WELL, deep[0] - DEEP_RING),
+            deep[1] - DEEP_RING,
+            max(max(one.active()[2] for one in vaon_rows) + MV_WELL, deep[2] + DEEP_RING),
+            max(one.active()[3] for one in rows["feeds"]) + MV_WELL)
+    big_well = db.Region(box(*well))
+    for hole in holes:
+        big_well -= db.Region(box(*hole))
+    add(DNWELL, *deep)
+    add(HVI, well[0] - 0.1, well[1] - 0.1, well[2] + 0.1, well[3] + 0.1)
+    low_rows = rows["nmos"] + rows["cascodes"]
+    add(HVI, min(one.active()[0] for one in low_rows) - 1.0, min(one.active()[1] for one in rows["nmos"]) - 0.6,
+        max(one.active()[2] for one in low_rows) + 1.0, max(one.active()[3] for one in rows["cascodes"]) + MV_WELL + 0.4)
+
+    # VAON rail: an n-tap under metal1 in the shared well
+    rail_x1, rail_x2 = well[0] + MV_WELL, well[2] - MV_WELL
+    low, high = rails["VAON"]
+    add(TAP, rail_x1, low + 0.05, rail_x2, high - 0.05)
+    add(NSDM, rail_x1 - 0.125, low - 0.075, rail_x2 + 0.125, high + 0.075)
+    contact_row(add, rail_x1, low + 0.05, rail_x2, high - 0.05)
+
+    # VAON guard ring between the p-wells and the deep n-well's edge, on li where the stack risers cross it
+    x1, y1 = min(h[0] for h in holes) - GUARD_GAP - TAP_W, min(h[1] for h in holes) - GUARD_GAP - TAP_W
+    x2, y2 = max(h[2] for h in holes) + GUARD_GAP + TAP_W, max(h[3] for h in holes) + GUARD_GAP + TAP_W
+    sides = [(x1, y1, x2, y1 + TAP_W), (x1, y2 - TAP_W, x2, y2), (x1, y1, x1 + TAP_W, y2), (x2 - TAP_W, y1, x2, y2)]
+    for a, b, c, d in sides:
+        add(TAP, a, b, c, d)
+        add(NSDM, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+    for a, b, c, d in sides[:2]:
+        contact_row(add, a + TAP_W + 0.2, b, c - TAP_W - 0.2, d, metal=False)
+    for a, b, c, d in sides[2:]:
+        contact_column(add, a, b, c, d)
+        add(MET1, a - 0.05, b, c + 0.05, low + 0.1)
+
+    # guard ring on VSS
+    outer = (-ring_inner - RING_W, ring_bottom, ring_inner + RING_W, ring_top + RING_W)
+    ring(add, outer)
+    rails["VSS"] = (outer[1], outer[1] + RING_W)
+
+    # risers and tracks
+    for one in channels:
+        reach = defaultdict(list)
+        for net, x, y0 in one.risers:
+            track = one.tracks[net]
+            end = track + 0.16 if track > y0 else track - 0.16
+            add(MET1, x - STRIP / 2, y0, x + STRIP / 2, end)
+            add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
+            reach[net].append(x)
+        for net, track in one.tracks.items():
+            xs = reach[net]
+            if net in lane_x and len(spans[net]) > 1:
+                xs = xs + [lane_x[net]]
+                add(VIA2, lane_x[net] - 0.1, track - 0.1, lane_x[net] + 0.1, track + 0.1)
+            if net == "VSS":
+                xs = xs + [-ring_x, ring_x]
+                for x in (-ring_x, ring_x):
+                    add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
+            add(MET2, min(xs) - 0.3, track - TRACK_W / 2, max(xs) + 0.3, track + TRACK_W / 2)
+    for net, tracks in spans.items():
+        if net in lane_x and len(tracks) > 1:
+            x = lane_x[net]
+            add(MET3, x - LANE_W / 2, min(tracks) - 0.2, x + LANE_W / 2, max(tracks) + 0.2)
+
+    # risers into the rails
+    for name, rail in (("nmos", "VSS"), ("loads", "VAON"), ("feeds", "VAON")):
+        low, high = rails[rail]
+        for one in rows[name]:
+            for net, x, y0, d in one.pins():
+                if net == rail and (d == -1 if y0 > high else d == 1):
+                    add(MET1, x - STRIP / 2, y0, x + STRIP / 2, high - 0.1 if y0 > high else low + 0.1)
+
+    # write
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("slodrop_comparator")
+    regions = defaultdict(db.Region)
+    for layer, x1, y1, x2, y2 in shapes.boxes:
+        regions[layer].insert(box(x1, y1, x2, y2))
+    regions[NWELL] += big_well
+    for layer, region in regions.items():
+        top.shapes(layout.layer(*layer)).insert(region.merged())
+
+    # port labels
+    labels = {"VAON": (MET1, 0, sum(rails["VAON"]) / 2), "VSS": (MET1, 0, sum(rails["VSS"]) / 2)}
+    for one in channels:
+        for net, track in one.tracks.items():
+            if net in PORTS and net not in labels:
+                xs = [x for n, x, _ in one.risers if n == net]
+                labels[net] = (MET2, xs[0], track)
+    for net, (layer, x, y) in labels.items():
+        top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(net, db.Trans(nm(x), nm(y))))
+    layout.write(path)
+    bbox = top.dbbox()
+    print(f"slodrop_comparator: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.area():.0f} um2")
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(nm(x1), nm(y1), nm(x2), nm(y2))
+
+
+def contact_row(add, x1, y1, x2, y2, metal=True):
+    """licon, li, mcon and metal1 along a horizontal tap."""
+    for x in cuts(x1, x2, 0.125, 0.34):
+        add(LICON, x, (y1 + y2 - CUT) / 2, x + CUT, (y1 + y2 + CUT) / 2)
+    add(LI, x1, (y1 + y2 - CUT) / 2, x2, (y1 + y2 + CUT) / 2)
+    if not metal:
+        return
+    for x in cuts(x1, x2, 0.1, 0.36):
+        add(MCON, x, (y1 + y2 - CUT) / 2, x + CUT, (y1 + y2 + CUT) / 2)
+    add(MET1, x1, y1 - 0.05, x2, y2 + 0.05)
+
+
+def contact_column(add, x1, y1, x2, y2):
+    for y in cuts(y1, y2, 0.125, 0.34):
+        add(LICON, (x1 + x2 - CUT) / 2, y, (x1 + x2 + CUT) / 2, y + CUT)
+    add(LI, (x1 + x2 - CUT) / 2, y1, (x1 + x2 + CUT) / 2, y2)
+    for y in cuts(y1, y2, 0.1, 0.36):
+        add(MCON, (x1 + x2 - CUT) / 2, y, (x1 + x2 + CUT) / 2, y + CUT)
+    add(MET1, x1 - 0.05, y1, x2 + 0.05, y2)
+
+
+def ring(add, outer):
+    """Substrate taps on VSS around the block, metal1 on top."""
+    x1, y1, x2, y2 = outer
+    t = RING_W - 0.1
+    sides = [(x1 + 0.05, y1 + 0.05, x2 - 0.05, y1 + 0.05 + t), (x1 + 0.05, y2 - 0.05 - t, x2 - 0.05, y2 - 0.05),
+             (x1 + 0.05, y1 + 0.05, x1 + 0.05 + t, y2 - 0.05), (x2 - 0.05 - t, y1 + 0.05, x2 - 0.05, y2 - 0.05)]
+    for a, b, c, d in sides:
+        add(TAP, a, b, c, d)
+        add(PSDM, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+    for a, b, c, d in sides[:2]:
+        contact_row(add, a + t + 0.3, b, c - t - 0.3, d)
+    for a, b, c, d in sides[2:]:
+        contact_column(add, a, b + t + 0.3, c, d - t - 0.3)
+    for a, b, c, d in sides:
+        add(MET1, a, b, c, d)
+
+
+if __name__ == "__main__":
+    draw(sys.argv[1])
