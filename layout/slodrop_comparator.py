@@ -14,7 +14,7 @@ DRAIN_CASCODE_W, DRAIN_CASCODE_L, DRAIN_CASCODE_FINGERS = 4, 1, 2            # X
 FEED_W, FEED_L, FEED_FINGERS = 4, 8, 1                   # XFA1-3 XFB1-3, one unit each
 FEED_ORDER = "ABBAAB"
 LOAD_W, LOAD_L, LOAD_FINGERS = 20, 1, 4                  # XLA XLB
-DIODE_W, DIODE_L, DIODE_UNITS = 1.5, 6, 2                # XNA XNB XFN
+DIODE_W, DIODE_L = 1.5, 6                                # XNA XNB XFN
 FOLD_W, FOLD_L = 1.5, 6                                  # XPA
 CLAMP_W, CLAMP_L = 1, 0.5                                # XSA XSB XSC XSD
 
@@ -31,7 +31,7 @@ TAP_W, TAP_GAP = 0.29, 0.4
 STRIP = 0.26          # metal1 on a strip, and every riser
 BAR_GAP, BAR_H, ENDCAP = 0.155, 0.33, 0.13
 TRACK_W, TRACK_PITCH, TRACK_MARGIN = 0.3, 0.6, 0.45
-LANE_W, LANE_PITCH = 0.4, 0.8
+STRAP_W, STRAP_PITCH = 0.4, 0.8
 LV_WELL, MV_WELL = 0.2, 0.35          # n-well around diffusion
 LV_WELL_SPACE, MV_WELL_SPACE = 1.27, 2.0
 ROW_GAP = 0.7                         # between units that share a well or the substrate
@@ -60,17 +60,21 @@ class Shapes:
         self.boxes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def strip(shapes, x, low, high, margin):
-    """Contacts up to metal1 on a vertical strip of diffusion; returns metal1's ends."""
+def strip(shapes, x, low, high, margin, up):
+    """Contacts on a vertical strip of diffusion, with metal1 at the end it leaves by; returns that end.
+
+    li alone runs along the strip. Metal1 along it would couple each drain to its gate and source.
+    """
     licons = cuts(low, high, margin, 0.34)
     for y in licons:
         shapes.add(LICON, x - CUT / 2, y, x + CUT / 2, y + CUT)
     shapes.add(LI, x - CUT / 2, licons[0] - 0.1, x + CUT / 2, licons[-1] + CUT + 0.1)
     mcons = cuts(licons[0], licons[-1] + CUT, 0, 0.36)
+    mcons = mcons[-2:] if up else mcons[:2]
     for y in mcons:
         shapes.add(MCON, x - CUT / 2, y, x + CUT / 2, y + CUT)
     shapes.add(MET1, x - STRIP / 2, mcons[0] - 0.06, x + STRIP / 2, mcons[-1] + CUT + 0.06)
-    return mcons[0] - 0.06, mcons[-1] + CUT + 0.06
+    return mcons[-1] + CUT + 0.06 if up else mcons[0] - 0.06
 
 
 class Unit:
@@ -102,13 +106,11 @@ class Unit:
         # source and drain strips, then the tap
         centres = [SD / 2 + k * (l + SD) for k in range(fingers + 1)]
         for k, x in enumerate(centres):
-            low, high = strip(s, x, 0, w, 0.065)
             role = "D" if k % 2 else "S"
             up = role == "S" or tied
-            self.pins.append((role, x, high if up else low, 1 if up else -1))
+            self.pins.append((role, x, strip(s, x, 0, w, 0.065, up), 1 if up else -1))
         if tap:
-            low, high = strip(s, tap_x, 0, w, 0.125)
-            self.pins.append(("B", tap_x, high, 1))
+            self.pins.append(("B", tap_x, strip(s, tap_x, 0, w, 0.125, True), 1))
 
         # gate fingers joined by a contacted bar; its riser sits over a strip that leaves the other way
         bar = w + BAR_GAP if gate_up else -BAR_GAP - BAR_H
@@ -191,23 +193,25 @@ def unit(kind, w, l, fingers, units=1, **options):
 
 
 def nmos_row():
-    """Clamps outside, the three mirror devices interleaved ABC CBA in the middle."""
+    """Clamps outside, the stack A diode between its copy and the stack B diode.
+
+    The mirror devices are not interleaved, because their gate and drain nets are the comparator's slowest.
+    """
     clamp = unit("mvnfet", CLAMP_W, CLAMP_L, 1, gate_up=False)
-    diode = unit("mvnfet", DIODE_W, DIODE_L, 1, DIODE_UNITS, gate_up=False)
-    mirrors = [(diode, nets("diode_a", "diode_a", "VSS")), (diode, nets("GATE_PA", "diode_a", "VSS")),
-               (diode, nets("GATE_NB", "GATE_NB", "VSS"))]
-    middle = []
-    for n in range(DIODE_UNITS):
-        middle += mirrors if n % 2 == 0 else mirrors[::-1]
-    return row([(clamp, nets("follow_a", "PD", "VSS")), (clamp, nets("battery_a", "PD", "VSS"))] + middle
-               + [(clamp, nets("battery_b", "PD", "VSS")), (clamp, nets("follow_b", "PD", "VSS"))], ROW_GAP, True)
+    diode = unit("mvnfet", DIODE_W, DIODE_L, 1, gate_up=False)
+    return row([(clamp, nets("follow_a", "PD", "VSS")), (clamp, nets("battery_a", "PD", "VSS")),
+                (diode, nets("GATE_PA", "diode_a", "VSS")), (diode, nets("diode_a", "diode_a", "VSS")),
+                (diode, nets("GATE_NB", "GATE_NB", "VSS")),
+                (clamp, nets("battery_b", "PD", "VSS")), (clamp, nets("follow_b", "PD", "VSS"))], ROW_GAP, True)
 
 
 def cascode_row():
     follower = unit("mvpfet", FOLLOWER_CASCODE_W, FOLLOWER_CASCODE_L, FOLLOWER_CASCODE_FINGERS, gate_up=False,
                     own_well=True)
     drain = unit("mvpfet", DRAIN_CASCODE_W, DRAIN_CASCODE_L, DRAIN_CASCODE_FINGERS, gate_up=False, own_well=True)
+    fold = unit("mvpfet", FOLD_W, FOLD_L, 1, gate_up=False, own_well=True)
     return row([(follower, nets("VSS", "VSS", "sink_a")), (drain, nets("diode_a", "VSS", "drain_a")),
+                (fold, nets("GATE_PA", "GATE_PA", "VAON")),
                 (drain, nets("GATE_NB", "VSS", "drain_b")), (follower, nets("VSS", "VSS", "sink_b"))],
                2 * MV_WELL + MV_WELL_SPACE, False)
 
@@ -235,9 +239,7 @@ def stack_row():
 
 def load_row():
     load = unit("mvpfet", LOAD_W, LOAD_L, LOAD_FINGERS, gate_up=False, tap=False)
-    fold = unit("mvpfet", FOLD_W, FOLD_L, 1, gate_up=False, tap=False)
-    return row([(load, nets("top_a", "top_a", "VAON")), (fold, nets("GATE_PA", "GATE_PA", "VAON")),
-                (load, nets("top_b", "top_b", "VAON"))], ROW_GAP, False)
+    return row([(load, nets("top_a", "top_a", "VAON")), (load, nets("top_b", "top_b", "VAON"))], ROW_GAP, False)
 
 
 def feed_row():
@@ -252,12 +254,8 @@ def build():
             "stacks": stack_row(), "loads": load_row(), "feeds": feed_row()}
 
 
-ORDER = ["VSS", "PD", "source_a", "source_b", "follow_a", "follow_b", "drain_a", "drain_b", "sink_a", "sink_b",
+ORDER = ["VSS", "VAON", "PD", "source_a", "source_b", "follow_a", "follow_b", "drain_a", "drain_b", "sink_a", "sink_b",
          "top_a", "top_b", "battery_a", "battery_b", "diode_a", "GATE_NB", "GATE_PA", "VDIV", "VREF", "PBIAS"]
-LANES = {"VDIV": -1, "source_a": -2, "follow_a": -3, "drain_a": -4, "sink_a": -5, "top_a": -6, "battery_a": -7,
-         "diode_a": -8, "GATE_PA": -9,
-         "VREF": 1, "source_b": 2, "follow_b": 3, "drain_b": 4, "sink_b": 5, "top_b": 6, "battery_b": 7,
-         "GATE_NB": 8, "PBIAS": 9}
 PORTS = ["VAON", "VSS", "PD", "VDIV", "VREF", "PBIAS", "GATE_PA", "GATE_NB"]
 
 
@@ -279,6 +277,42 @@ class Channel:
         """Tracks from low upwards, the first nearest to its row."""
         names = self.nets if self.direction == 1 else self.nets[::-1]
         self.tracks = {net: snap(low + TRACK_MARGIN + n * TRACK_PITCH) for n, net in enumerate(names)}
+
+
+class Rail:
+    """A tap row under metal1, which a strap reaches through a via stack."""
+
+    def __init__(self, net, y):
+        self.tracks, self.risers = {net: y}, []
+
+
+def straps(channels):
+    """A metal3 strap for each net with tracks in several channels, placed at its middle riser.
+
+    Straps whose spans overlap keep a pitch apart, so a strap may move off its riser.
+    """
+    tracks, risers = defaultdict(list), defaultdict(list)
+    for one in channels:
+        for net, track in one.tracks.items():
+            tracks[net].append(track)
+        for net, x, _ in one.risers:
+            risers[net].append(x)
+    taken, result = [], {}
+    for net in ORDER:
+        if net == "VSS" or len(tracks[net]) < 2:
+            continue
+        low, high = min(tracks[net]) - 0.5, max(tracks[net]) + 0.5
+        xs = sorted(risers[net])
+        middle = xs[len(xs) // 2]
+        for step in range(100):
+            x = snap(middle + (step + 1) // 2 * STRAP_PITCH * (1 if step % 2 else -1))
+            if all(abs(x - other) >= STRAP_PITCH or high < below or low > above for other, below, above in taken):
+                break
+        else:
+            raise ValueError(f"no room for the {net} strap")
+        taken.append((x, low, high))
+        result[net] = x
+    return result
 
 
 def draw(path):
@@ -339,20 +373,15 @@ def draw(path):
     y = place_row("loads", y)
     rail_low = y + 0.3
     rails["VAON"] = (rail_low, rail_low + RING_W)
+    channels.append(Rail("VAON", rail_low + RING_W / 2))
     y = place_row("feeds", rail_low + RING_W + 0.3)
     y = channel("feeds", 1, y)
     ring_top = y + 1.0
 
-    # lanes join the tracks of a net in several channels
     half_width = max(max(abs(one.active()[0]), abs(one.active()[2])) for placed in rows.values() for one in placed)
-    half_width = max(half_width, abs(deep[0]) + DEEP_RING, abs(deep[2]) + DEEP_RING) + 1.0
-    lane_x = {net: snap((half_width + (abs(k) - 1) * LANE_PITCH) * (1 if k > 0 else -1)) for net, k in LANES.items()}
-    ring_inner = half_width + len([k for k in LANES.values() if k > 0]) * LANE_PITCH + 0.6
+    ring_inner = max(half_width, abs(deep[0]) + DEEP_RING, abs(deep[2]) + DEEP_RING) + 1.2
     ring_x = ring_inner + RING_W / 2
-    spans = defaultdict(list)
-    for one in channels:
-        for net, track in one.tracks.items():
-            spans[net].append(track)
+    strap_x = straps(channels)
 
     # devices
     for placed in rows.values():
@@ -412,18 +441,19 @@ def draw(path):
             reach[net].append(x)
         for net, track in one.tracks.items():
             xs = reach[net]
-            if net in lane_x and len(spans[net]) > 1:
-                xs = xs + [lane_x[net]]
-                add(VIA2, lane_x[net] - 0.1, track - 0.1, lane_x[net] + 0.1, track + 0.1)
+            if net in strap_x:
+                xs = xs + [strap_x[net]]
+                add(VIA2, strap_x[net] - 0.1, track - 0.1, strap_x[net] + 0.1, track + 0.1)
             if net == "VSS":
                 xs = xs + [-ring_x, ring_x]
                 for x in (-ring_x, ring_x):
                     add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
             add(MET2, min(xs) - 0.3, track - TRACK_W / 2, max(xs) + 0.3, track + TRACK_W / 2)
-    for net, tracks in spans.items():
-        if net in lane_x and len(tracks) > 1:
-            x = lane_x[net]
-            add(MET3, x - LANE_W / 2, min(tracks) - 0.2, x + LANE_W / 2, max(tracks) + 0.2)
+            if isinstance(one, Rail):
+                add(VIA1, strap_x[net] - 0.075, track - 0.075, strap_x[net] + 0.075, track + 0.075)
+    for net, x in strap_x.items():
+        tracks = [one.tracks[net] for one in channels if net in one.tracks]
+        add(MET3, x - STRAP_W / 2, min(tracks) - 0.2, x + STRAP_W / 2, max(tracks) + 0.2)
 
     # risers into the rails
     for name, rail in (("nmos", "VSS"), ("loads", "VAON"), ("feeds", "VAON")):
