@@ -26,13 +26,9 @@ def main(source, target, width=600, window=None):
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    if window:
-        view.zoom_box(db.DBox(*window))
-    else:
-        view.zoom_fit()
-    box = view.box()
+    box = db.DBox(*window) if window else view.active_cellview().layout().top_cell().dbbox().enlarged(1, 1)
     height = int(width * box.height() / box.width())
-    view.save_image(target, width, height)
+    view.save_image_with_options(target, width, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":

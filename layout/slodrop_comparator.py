@@ -78,7 +78,7 @@ def strip(shapes, x, low, high, margin, up):
 
 
 class Unit:
-    """One transistor of nf fingers with its body tap on the left, source side up.
+    """One transistor of several fingers, with an optional body tap on its left.
 
     Sources and the tap leave upwards, drains downwards, the gate on the side given.
     A tied unit (a dummy) takes every pin upwards.
@@ -195,7 +195,7 @@ def unit(kind, w, l, fingers, units=1, **options):
 def nmos_row():
     """Clamps outside, the stack A diode between its copy and the stack B diode.
 
-    The mirror devices are not interleaved, because their gate and drain nets are the comparator's slowest.
+    The mirror devices sit side by side rather than interleaved, because wiring on their nets costs the most delay.
     """
     clamp = unit("mvnfet", CLAMP_W, CLAMP_L, 1, gate_up=False)
     diode = unit("mvnfet", DIODE_W, DIODE_L, 1, gate_up=False)
@@ -254,8 +254,8 @@ def build():
             "stacks": stack_row(), "loads": load_row(), "feeds": feed_row()}
 
 
-ORDER = ["VSS", "VAON", "PD", "source_a", "source_b", "follow_a", "follow_b", "drain_a", "drain_b", "sink_a", "sink_b",
-         "top_a", "top_b", "battery_a", "battery_b", "diode_a", "GATE_NB", "GATE_PA", "VDIV", "VREF", "PBIAS"]
+ORDER = ["VSS", "VAON", "PD", "source_a", "source_b", "follow_a", "follow_b", "drain_a", "drain_b", "sink_a",
+         "sink_b", "top_a", "top_b", "battery_a", "battery_b", "diode_a", "GATE_NB", "GATE_PA", "VDIV", "VREF", "PBIAS"]
 PORTS = ["VAON", "VSS", "PD", "VDIV", "VREF", "PBIAS", "GATE_PA", "GATE_NB"]
 
 
@@ -339,7 +339,6 @@ def draw(path):
         channels.append(one)
         return low + one.height
 
-    rails["VSS"] = (ring_bottom, ring_bottom + RING_W)
     y = place_row("nmos", y)
     y = channel("nmos", 1, y)
     y = channel("cascodes", -1, y + 0.3)
@@ -403,7 +402,8 @@ def draw(path):
     add(HVI, well[0] - 0.1, well[1] - 0.1, well[2] + 0.1, well[3] + 0.1)
     low_rows = rows["nmos"] + rows["cascodes"]
     add(HVI, min(one.active()[0] for one in low_rows) - 1.0, min(one.active()[1] for one in rows["nmos"]) - 0.6,
-        max(one.active()[2] for one in low_rows) + 1.0, max(one.active()[3] for one in rows["cascodes"]) + MV_WELL + 0.4)
+        max(one.active()[2] for one in low_rows) + 1.0,
+        max(one.active()[3] for one in rows["cascodes"]) + MV_WELL + 0.4)
 
     # VAON rail: an n-tap under metal1 in the shared well
     rail_x1, rail_x2 = well[0] + MV_WELL, well[2] - MV_WELL
