@@ -40,7 +40,7 @@ XNB GATE_NB GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0
 
 * stack A current folded up to the GATE_PA diode
 XFN GATE_PA diode_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the stack A diode
-XPA GATE_PA GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized as XNA, own branch so its VSG costs no headroom
+XPA GATE_PA GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow for a fast GATE_PA, its current mismatch barely grows
 
 * power-down clamps on the battery nodes
 XSA battery_a PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch

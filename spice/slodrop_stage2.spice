@@ -3,21 +3,27 @@
 .subckt slodrop_stage2 VAON VSS PD GATE_PA GATE_NB PBIAS VLOW OUT2
 
 * push, twice the GATE_PA load
-XPU1 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of the GATE_PA load
-XPU2 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of the GATE_PA load
+XPU1 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit of the GATE_PA load
+XPU2 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit of the GATE_PA load
 
 * pull, twice the GATE_NB load
 XPD1 OUT2 GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of the GATE_NB load
 XPD2 OUT2 GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of the GATE_NB load
 
 * hysteresis current while VLOW is high
-* The current is steered to VSS while off, not stopped. Stopped, the four units
+* The current is steered to VSS while off, not stopped. Stopped, the units
 * fell into triode and kicked PBIAS by 8% at each output edge.
 XHY1 hyst_1 PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit, two in series give half a unit
 XHY2 hyst PBIAS hyst_1 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
 XHY3 hyst_2 PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
 XHY4 hyst PBIAS hyst_2 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
-XHS OUT2 vlow_n hyst hyst sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XHY5 hyst_3 PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six in series give a sixth, 7/6 of a unit in all
+XHY6 hyst_4 PBIAS hyst_3 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHY7 hyst_5 PBIAS hyst_4 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHY8 hyst_6 PBIAS hyst_5 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHY9 hyst_7 PBIAS hyst_6 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHY10 hyst PBIAS hyst_7 VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHS OUT2 vlow_n hyst hyst sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little load on OUT2
 XHD VSS VLOW hyst hyst sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump while off
 XIHP vlow_n VLOW VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XIHN vlow_n VLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
@@ -25,7 +31,7 @@ XIHN vlow_n VLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.1
 * power-down preset of OUT2 to VAON
 XIPP pd_n PD VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XIPN pd_n PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
-XPRE OUT2 pd_n VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to win over the pull mirror
+XPRE OUT2 pd_n VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little load on OUT2, the mirrors are off in power-down
 
 * keeper holds OUT2 high until bias current flows
 XKF sense PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit charges the sense node
