@@ -15,7 +15,7 @@ FEED_W, FEED_L, FEED_FINGERS = 4, 8, 1                   # XFA1-3 XFB1-3, one un
 FEED_ORDER = "ABBAAB"
 LOAD_W, LOAD_L, LOAD_FINGERS = 20, 1, 4                  # XLA XLB
 DIODE_W, DIODE_L = 1.5, 6                                # XNA XNB XFN
-FOLD_W, FOLD_L = 1.5, 6                                  # XPA
+FOLD_W, FOLD_L = 0.5, 6                                  # XPA
 CLAMP_W, CLAMP_L = 1, 0.5                                # XSA XSB XSC XSD
 
 # GDS layers
