@@ -13,7 +13,7 @@ Vpd pd_source 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pd_source pd 1k
 
 .control
-save v(xdut.xcomparator.battery_a) v(xdut.xcomparator.battery_b)
+save v(xdut.xcomparator.battery_a) v(xdut.xcomparator.battery_b) v(xdut.vdiv) v(vref) v(vaon) v(xdut.xdivider.pre)
 save @m.xdut.xbias.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmnn.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 2n 27u
 
@@ -23,10 +23,16 @@ let nbias_current = abs(@m.xdut.xbias.xmnn.msky130_fd_pr__nfet_g5v0d10v5[id])
 let battery_a = v(xdut.xcomparator.battery_a)
 let battery_b = v(xdut.xcomparator.battery_b)
 
+* battery difference less the input difference, which the VDIV hold sets to 0
+let battery_error = battery_b - battery_a - (v(xdut.vdiv) - v(vref))
+let pre_high = v(xdut.xdivider.pre) gt (0.9 * v(vaon))
+
 * final values are the means over the last 100 ns of each window
 compose starts values 1.001u 8u 24u
 compose ends values 5u 12u 27u
+compose hold_searches values 1.001u 7u 14u
 let settle_each = vector(3)
+let battery_each = vector(3)
 let k = 0
 while k lt 3
   let t0 = starts[k]
@@ -48,6 +54,17 @@ while k lt 3
   let off = off + (abs(battery_b - battery_b_final) gt 0.05 * battery_b_final)
   let last_off = vecmax(time * window * (off gt 0))
   let settle_each[k] = (last_off gt t0) * (last_off - t0)
+
+  * judged up to the last sample with the precharge switch fully on, before VDIV moves
+  let t_search = hold_searches[k]
+  let hold_end = vecmax(time * (time gt t_search) * (time lt t1) * pre_high)
+  if hold_end le t_search
+    echo "error: no VDIV hold in window $&k"
+    quit 1
+  end
+  let battery_error_final = mean(battery_error * at_end) / mean(at_end)
+  let before_end = (time ge hold_end - 20n) * (time le hold_end)
+  let battery_each[k] = vecmax(abs(battery_error - battery_error_final) * before_end)
   let k = k + 1
 end
 
@@ -63,5 +80,13 @@ echo "settle_pd_us = $&settle_pd_us"
 echo "settle_fast_ramp_us = $&settle_fast_ramp_us"
 echo "settle_slow_ramp_us = $&settle_slow_ramp_us"
 echo "settle_us = $&settle_us"
+let battery_pd_mv = battery_each[0] * 1e3
+let battery_fast_ramp_mv = battery_each[1] * 1e3
+let battery_slow_ramp_mv = battery_each[2] * 1e3
+let battery_hold_mv = vecmax(battery_each) * 1e3
+echo "battery_pd_mv = $&battery_pd_mv"
+echo "battery_fast_ramp_mv = $&battery_fast_ramp_mv"
+echo "battery_slow_ramp_mv = $&battery_slow_ramp_mv"
+echo "battery_hold_mv = $&battery_hold_mv"
 .endc
 .end
