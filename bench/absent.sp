@@ -27,8 +27,18 @@ meas tran high_falling max v(rst_n) from=$&masked_again to=18u
 compose highs values $&high_rising $&high_falling
 let rst_max_v = vecmax(highs)
 
-* VAON current with VCORE absent and PD low
-meas tran iaon_absent avg i(Vaon_ramp) from=4u to=5u
+* VAON current with VCORE absent and PD low, from 100 ns after the VDIV hold
+* that follows PD falling at 3.5 us ends, until VCORE starts at 5 us
+let hold_on = (time gt 3.5u) * (time lt 5u) * (v(xdut.xanalog.xdivider.pre) gt 0.9 * v(vaon))
+let hold_end = vecmax(time * hold_on)
+if hold_end le 3.5u
+  echo "error: no VDIV hold after PD falls"
+  quit 1
+end
+let absent_from = hold_end + 100n
+let hold_end_us = hold_end * 1e6
+echo "hold_end_us = $&hold_end_us"
+meas tran iaon_absent avg i(Vaon_ramp) from=$&absent_from to=5u
 let iaon_absent_ua = -iaon_absent * 1e6
 
 * released between the two masked windows, so the bench saw an active state
