@@ -36,7 +36,10 @@ The kit's ``pw2dn`` diode carries a 1 nohm series resistance. On the high
 impedance source nodes of the quad it left ngspice's matrix singular. The four
 p-well junctions are modelled as fixed 45 fF capacitors to VAON instead, the
 zero-bias value of ``pw2dn`` for a 130 um2 well at 1.5 V of reverse bias. The
-deep n-well's diode to the substrate is still the kit's model.
+deep n-well's diode to the substrate is still the kit's model. This held
+until the comparator was drawn. Its schematic now carries no junction
+stand-ins, and the extraction brings the wells' capacitance (see "Drawn
+comparator core").
 
 Sequencer reset inside the removal window
 -----------------------------------------
@@ -105,6 +108,9 @@ at tt, 23.6 mV at ss_cold and 40.6 mV at ff_hot (threshold bench).
 
 Schmitt trip on ``out2``
 ------------------------
+
+The Schmitt trigger on ``out2`` was later replaced by an NMOS detector (see
+"Detection delay at ss_cold, second round"). This note keeps the earlier trials.
 
 The Schmitt trigger's input devices were first sized as a balanced pair
 (PMOS w=0.84, NMOS w=0.42), which put its rising trip higher. ``out2`` rises slowly from VSS, so every 100 mV of
@@ -218,3 +224,248 @@ rather than a bias-current timer, and the battery followers have cascodes,
 partly because of this overshoot. The boost itself has not been changed yet:
 a gentler boost slows the start-up figure, which is 0.86 us at ss_cold against
 1.2 us, and it is left for the corners and mismatch work.
+
+A startup deck with the bias nodes saved at a 1 ns step shows the cause. The
+kick puts about 4 uA into the loop and 0.8 uA into NBIAS, and it stops only
+when the loop detector's node reaches about 2 V, which half a loop unit takes
+about 400 ns to charge through its 34 fF. Meanwhile NBIAS runs at up to 6.3
+times its final current, so the boost that it gates draws 38 uA where about
+10 uA was meant, and the output detector, which compares one PBIAS unit with
+half an NBIAS unit, aims several times too high. PBIAS then passes its final
+value by 0.76 V at ss_cold, 0.88 V at tt and 0.99 V at ff_hot, for 98 to 129 ns.
+A wider loop detector source, a shorter NBIAS kick and a narrower boost each
+helped one start (PD falling, or a 1 us VAON ramp) and hurt the other:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Overshoot, PD falling
+     - Start-up, PD falling
+     - Start-up, 1 us ramp
+   * - none
+     - 0.76 V
+     - 0.865 us
+     - 0.488 us
+   * - XMpl w=1 to 4
+     - 0.46 V
+     - 0.597 us
+     - 0.781 us
+   * - XMpl w=4, XMk3 l=20 to 8
+     - 0.90 V
+     - 0.603 us
+     - 0.456 us
+   * - XMb2 w=4 to 1
+     - 0.39 V
+     - 0.862 us
+     - 0.861 us
+   * - XMk2 l=4 to 16
+     - 0.64 V
+     - after the hold ends
+     - not run
+
+The bias is unchanged, and the overshoot is shown harmless in the design review
+(startup decks at ss_cold, not committed).
+
+Detection delay at ss_cold, second round
+----------------------------------------
+
+The delay was 108.9 ns at ss_cold against the specification's 100 ns, and we
+wanted 85 ns on the schematic so that the drawn comparator keeps the limit. A
+step deck built from the delay bench at ss_cold, with a 20 fF probe added to one
+node at a time, shows where the time goes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node with 20 fF added
+     - Delay, ss_cold
+   * - none
+     - 96.1 ns
+   * - ``out2``
+     - 117.4 ns
+   * - ``gate_pa``
+     - 100.7 ns
+   * - ``gate_nb``, ``diode_a``
+     - 98.3, 98.2 ns
+   * - ``drain_a``, ``drain_b``, ``battery_b``
+     - 97.3 to 97.4 ns
+   * - quad sources, followers, sinks, tops
+     - 95.9 to 96.6 ns
+
+``out2`` costs about 1 ns per fF. It is a high-impedance node that must charge
+from near VSS on the difference of the push and pull currents while the mirror
+gates are still settling, and the wire loads estimated for it (10 fF) are most of
+its capacitance (an AC probe at the trip gives 10 fF in the second stage,
+wire load included, before the detector's gate).
+
+The attempts, in order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Delay, ss_cold
+     - Sigma, tt
+     - Run
+   * - none (Schmitt trigger on ``out2``)
+     - 108.9 ns
+     - 7.27 mV
+     - earlier ``signoff sim`` runs
+   * - 1: NMOS detector on ``out2`` in place of the Schmitt trigger
+     - 96.1 ns
+     - 7.30 mV
+     - step deck; ``signoff sim`` threshold, tt
+   * - 2: attempt 1 with every mirror device w=3 l=3 in place of w=1.5 l=6
+     - 83.9 ns
+     - 12.2 mV
+     - ``signoff sim`` delay, ss_cold; threshold, tt
+   * - 3: attempt 1 with XPA, XPU1, XPU2 at w=0.5 l=6 and smaller devices on ``out2``
+     - 90.7 ns
+     - 7.28 mV
+     - ``signoff sim`` delay, ss_cold; threshold, tt
+
+The detector of attempt 1 is an NMOS with its gate on ``out2`` against a fraction
+of a bias unit, followed by the Schmitt trigger that drives VLOW. It trips near
+the NMOS threshold, about 1.0 V at ss_cold, where the old Schmitt trigger
+tripped near 1.3 V, and its load draws current only while ``out2`` is high.
+
+Attempt 2 shows the trap in the mirrors. In strong inversion a mirror's current
+mismatch goes as 1/L for any W, because a wider device has a smaller VT spread
+but a larger gm/I in the same ratio. Halving L doubled the mirrors' share of
+the offset, and the hysteresis at ss_cold fell to 19.9 mV. The width is the free
+choice: a narrow device has less gate area for nearly the same current
+mismatch. Attempt 3 uses this on the PMOS side, and takes the detector's NMOS,
+the hysteresis switch and the power-down preset on ``out2`` to near minimum
+size. The NMOS mirrors cannot follow, see below.
+
+Other changes run in step decks at ss_cold, none kept:
+
+- Every mirror device at w=0.75 l=6 gave 88.6 ns. At ff_hot the pull mirror's
+  larger overdrive left ``out2`` at 0.36 V with VCORE at 1.76 V, the falling
+  threshold moved to 1651 mV and the rising one was never reached.
+- A current floor of half a bias unit, or a whole one, into ``diode_a`` and
+  ``gate_nb`` gave 93.9 and 91.4 ns. The floor flows through every mirror, so it
+  raises their share of the offset by the ratio of floor plus stack current to
+  stack current, and it costs 1.6 to 3.3 uW.
+- C_top 5% larger gave 90.4 ns (83.6 ns with the narrow mirrors). A fast droop
+  from 1.89 to 1.66 V at ff_hot then reaches the comparator 11.5 mV deeper, which
+  leaves about 3 sigma of mismatch to the shallow-droop case, so we kept C_top.
+- NMOS mirrors at w=1.5 l=8 with the narrow PMOS: 106.8 ns. Battery NMOS at twice
+  the area: 115.8 ns. Three output units in place of two on each side: 95.9 ns.
+
+The target of 85 ns is not reached. The delay row, 100 ns, is met on the
+schematic at 90.7 ns at ss_cold; the extracted comparator's figure is in the
+section on the drawn core. Power at tt is 47.16 uW (``signoff sim`` power, tt).
+
+Where the offset comes from
+---------------------------
+
+Each device's share of the input offset is the product of two figures. The
+sensitivity is the shift of the comparator's trip, with VDIV swept in a
+``.dc`` on the bias, comparator and second stage at tt (VLOW low, trip taken at
+``out2`` = 1.0 V), for 5 mV added in series with that device's gate. The spread
+is the sigma of VGS at the device's current over 100 copies in one operating
+point with the kit's mismatch on. Both decks are step decks, not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Sensitivity
+     - Sigma of VGS
+     - Share of input offset
+   * - NMOS mirrors
+     - XNA, XFN, XNB; XPD1, XPD2
+     - 0.29 each; 0.145 each
+     - 3.03 mV
+     - 1.63 mV
+   * - battery NMOS
+     - M3, M4, MD1, MD2
+     - 0.50 each
+     - 1.27 mV
+     - 1.27 mV
+   * - PMOS mirrors (w=1.5)
+     - XPA; XPU1, XPU2
+     - 0.166; 0.083 each
+     - 4.33 mV
+     - 0.88 mV
+   * - input quad
+     - M1, M2, MB1, MB2
+     - 0.50 each
+     - 0.84 mV
+     - 0.84 mV
+   * - battery feeds
+     - XFA1 to XFA3, XFB1 to XFB3
+     - 0.145 each
+     - 2.01 mV
+     - 0.71 mV
+
+With about 0.8 mV from the divider this adds to 2.63 mV at the input, or 7.1 mV
+at VCORE, against 7.27 mV from 30 samples. The cascodes and top loads have
+sensitivities below 0.003. At w=0.5 the PMOS mirrors' spread is 8.58 mV but their
+sensitivity falls to 0.096 for XPA, so their share grows only to 1.0 mV.
+
+The NMOS mirrors set the offset, and only a longer L lowers their share. L=8
+would take it from 1.63 to 1.22 mV and the threshold sigma to about 6.6 mV, at
+the cost of 16 ns at ss_cold. The battery NMOS come next, and twice their area
+cost 19 ns. So the delay and the sigma trade through the same devices, and the
+design keeps the delay: threshold sigma is 7.28 mV at tt on 30 samples against
+the specification's 8 mV, above the 6.5 mV we aimed for.
+
+Hysteresis with the detector
+----------------------------
+
+The old Schmitt trigger on ``out2`` had its own hysteresis, which the second
+stage's finite gain divided down and added to the comparator's. With the
+detector the hysteresis fell to 20.3 mV at ss_cold and 24.5 mV at tt (threshold
+step deck). It comes from a current ratio in weak inversion, so it grows with
+absolute temperature: ff_hot gives 1.87 times ss_cold. The geometric middle of
+the specification's 20 to 50 mV window for that ratio puts ss_cold near 23 mV.
+The hysteresis source now adds a third leg of six bias units in series, 7/6 of a
+unit in all, and gives 23.3 mV at ss_cold, 28.3 mV at tt and 43.9 mV at ff_hot
+(threshold step decks; 28.26 mV in ``signoff sim`` threshold at tt, with the 30
+samples between 26.7 and 29.6 mV).
+
+Drawn comparator core
+---------------------
+
+The comparator is drawn by ``layout/slodrop_comparator.py`` (58.5 by 84.0 um).
+The input quad is two rows of two units per device, ABCD over DCBA with a
+dummy at each end, each unit in its own n-well tied to its source, so every
+device's centroid is the array's. M3, M4 and the battery diodes sit in four
+isolated p-wells in one deep n-well, and a VSS ring surrounds the block. Magic
+and KLayout DRC are clean and netgen matches the schematic (28 devices, the
+dummies dropped as shorted), in ``signoff run signoff/comparator.toml``.
+
+The first drawing gave 109.1 ns at tt. Removing the extracted capacitance net
+by net showed about 0.34 ns per fF on ``gate_pa``, 0.23 ns on ``diode_a`` and
+0.12 ns on VDIV. Long routing channels at the block's sides and XPA's place in
+the load row had put 15 to 23 fF on each mirror net, and metal1 along the full
+length of each diffusion strip coupled drains to their gates. Short metal3
+straps at each net's middle riser now replace the side channels, XPA has its
+own n-well beside XFN, the mirror devices sit side by side rather than
+interleaved, and metal1 covers only the exit end of each strip, with li along
+the rest.
+
+With the final sizes the delay is 81.2 ns at tt (``signoff sim
+signoff/comparator.toml delay``), 93.3 ns at ss_cold and 75.2 ns at ff_hot
+(``signoff sim signoff/slodrop.toml delay``, extracted comparator). The same
+schematic without wire loads and junction stand-ins gives 71.7 and 82.7 ns at tt
+and ss_cold, so the drawn wiring costs about 10 ns. With the parasitics removed
+from the extracted netlist the delay matched the schematic's within 1.2 ns, so
+the cost is wiring, not the fingered devices.
+
+Magic's sky130A extraction keeps each well junction only as an area
+capacitance of 0.12 fF/um2, with no sidewall term and no bias dependence. An
+input device's two n-wells (93 um2, 55 um of edge) get about 11 fF to VSS, and
+an isolated p-well (85 um2, 37 um of edge) about 10 fF to the deep n-well. The
+kit's diode models give about 40 and 46 fF at zero bias, so about three
+quarters is left out: mostly the n-well perimeter to the substrate and the
+p-well's area and sidewall to the deep n-well. The cascodes' small n-wells lose
+about 8 fF each in the same way. With the missing zero-bias amounts added as
+fixed capacitors (29.3 fF and 35.9 fF on each quad source node, 7.7 fF on each
+cascode source) the delay is 84.5 ns at tt and 96.6 ns at ss_cold, an upper
+bound because the junctions are reverse-biased (ngspice decks copied from the
+delay runs, not committed).

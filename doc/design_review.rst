@@ -67,9 +67,9 @@ otherwise.
        stage gives ``out2`` only 0.15 to 0.26 uA, 125 to 215 ns.
      - serious
      - Stage 2 at k = 2 and three battery feeds, so the stacks carry half
-       again as much current. The delay row is still missed at ss_cold, see
-       R15.
-     - delay bench: 96.2 ns at tt, 108.9 ns at ss_cold, 91.1 ns at ff_hot.
+       again as much current, then the changes of C5.
+     - delay bench with the comparator extracted: 81.2 ns at tt, 93.3 ns at
+       ss_cold, 75.2 ns at ff_hot.
    * - R7
      - The mirrors add about 2 mV at the input and take the sigma budget past
        8 mV.
@@ -77,7 +77,8 @@ otherwise.
      - Mirror units long for a high overdrive, so their current mismatch stays
        low at 9 um2 (see R15), with the higher stack current dividing their
        share of the offset.
-     - threshold bench, 30 samples: 7.27 mV at tt.
+     - threshold bench, 30 samples: 7.28 mV at tt on the schematic; the
+       offset by device is in the design notes.
    * - R8
      - The top switch's on-resistance moves the threshold one way only.
      - minor
@@ -137,8 +138,8 @@ otherwise.
      - serious
      - Three sizings were run (see the design notes). The chosen one keeps
        9 um2 long units and three battery feeds.
-     - delay and threshold benches. Still open at ss_cold (108.9 ns) and on
-       the pending list.
+     - delay and threshold benches. Closed by the changes of C5: 93.3 ns at
+       ss_cold with the comparator extracted.
    * - R16
      - The headroom budget leaves out the stack's top diode, which at ss_cold
        leaves M3 under 0.1 V.
@@ -148,3 +149,98 @@ otherwise.
        no headroom.
      - stress bench at ss_cold, active at 1.71 V: M3 keeps 0.31 V and M4
        0.28 V of VDS.
+
+Review of the circuit as built
+------------------------------
+
+A second review read the netlists, benches and records of the whole detector
+after the first landing, and reran the delay step at ss_cold with inner nodes
+saved. Its cases C1 to C5 and the bias overshoot are below. Runs named
+``build/...`` are ``signoff sim signoff/slodrop.toml`` runs on the schematic with
+``--samples 0`` unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A VAON ramp with VCORE already up skips the wake-up count: the
+       sequencer's reset never falls, ``ready`` is already 1, and ``rst_n``
+       rises 7 ns after ``bias_ok`` at ss_cold with VCORE at 1.57 V.
+     - serious
+     - ``bias_ok`` is a third input of the sequencer's reset NAND, so every
+       bias start resets the count.
+     - aon_ramp bench, the project's own row ``aon_ramp_reset``: no wrong event
+       at tt, ss_cold or ff_hot, ``rst_n`` under 0.012 V until its release
+       1.38, 1.33 and 1.37 us after ``bias_ok``, and under 0.012 V throughout
+       at 1.57 V. With the NAND's third input removed in a copy, the same bench
+       gave 4 wrong events at ss_cold.
+   * - C2
+     - The start-up row's 5% of the battery nodes is 90 to 140 mV, while their
+       difference meets the input one for one against 18.5 mV of overdrive.
+     - moderate
+     - The startup bench prints the battery difference less the input
+       difference in the 20 ns before the VDIV hold ends, against its final
+       value.
+     - the project's own row ``battery_hold`` (at most 2 mV): 0.51 mV at tt,
+       0.27 mV at ss_cold, 0.78 mV at ff_hot.
+   * - C3
+     - The absent bench averaged its current over 4 to 5 us, which holds the
+       bias start and the VDIV hold after PD falls at 3.5 us.
+     - minor
+     - The window starts 100 ns after the hold ends, read from the precharge
+       signal, and the bench fails if no hold is found.
+     - absent bench: ``iaon_absent_ua`` 16.0 uA at tt, 16.7 uA at ss_cold,
+       17.8 uA at ff_hot (18.4 uA at tt over the old window).
+   * - C4
+     - Hysteresis 2.9 mV above its floor at ss_cold, with no mismatch run or
+       crossing to judge it.
+     - serious
+     - The output detector of C5 removed the Schmitt trigger's share, so the
+       hysteresis current was raised to 7/6 of a bias unit, which puts ss_cold
+       near the geometric middle of the window for its temperature ratio.
+     - threshold bench: 28.3 mV at tt (30 samples 26.7 to 29.6 mV), and step
+       decks give 23.3 mV at ss_cold and 43.9 mV at ff_hot. ``make mismatch``
+       and ``make crossings`` results are in the design notes.
+   * - C5
+     - 50 ns of the delay at ss_cold pass while the mirror gates leave their
+       1.80 V state, then ``out2`` climbs slowly to the Schmitt trip near 1.3 V.
+     - serious
+     - ``out2`` carries about 1 ns per fF, so the Schmitt trigger gave way to an
+       NMOS detector that trips near 1.0 V, the small devices on ``out2`` went
+       to near minimum, and the ``gate_pa`` mirror became narrow (w=0.5 l=6).
+       Mirror changes that cost matching were run and dropped, see the design
+       notes.
+     - delay bench: 90.7 ns at ss_cold on the schematic (``build/d4ss``), and
+       with the comparator extracted 81.2, 93.3 and 75.2 ns at tt, ss_cold and
+       ff_hot. Power 47.16 uW at tt (``build/p4tt``).
+   * - Bias overshoot
+     - After PD falls the start-up kick stays on for about 400 ns, NBIAS runs
+       at up to 6 times its final current, and PBIAS overshoots to 1.05 V
+       against 1.81 V at ss_cold.
+     - minor
+     - Shown harmless. Single-device changes to the kick and the boost traded
+       the PD case against the VAON ramp (0.39 to 0.90 V of overshoot, start-up
+       0.60 to 0.86 us), so the bias is unchanged.
+     - startup bench: the battery difference is back within 2 mV 380 to 670 ns
+       before the VDIV hold ends at every corner (``battery_hold``). ``rst_n``
+       stays masked in the wakeup, absent and aon_ramp benches. The bias
+       currents are within 5% only 12 to 35 ns before the hold ends, a thin
+       margin that no row asks for.
+
+The output detector of C5 changes the architecture of the output block. Its
+load is a fraction of a bias unit, so with no bias current ``det`` has no
+pull-up. It then reads low, VLOW reads high and ``rst_n`` stays asserted, the
+safe side, and in power-down the preset of ``out2`` to VAON holds ``det`` low
+through the detector's NMOS. Before the corners were run, the change was
+checked against the cases that this bears on: the droop record at ss_cold and
+ff_hot (no wrong event, ``build/dr4_ss_cold``, ``build/dr4_ff_hot``), the VAON
+ramp with VCORE absent at ss_cold (``rst_max_v`` 0.013 V, ``build/absent4_ss``),
+start-up at ss_cold (0.92 us, ``build/startup4_ss``) and the PD pulses of the
+wakeup bench at ss_cold (1.64 us, ``masked_max_v`` 0.0045 V,
+``build/wake4_ss``).
