@@ -26,7 +26,7 @@ limit when the input crosses over.
         │   start-up, BIAS_OK)                  hysteresis current) ── OUT2
         │                                                         │
         │   CLK ─► sequencer (VCORE) ── READY ──► output block ◄──┘
-        │              ▲ SEQ_RST_N                Schmitt, level shifters,
+        │              ▲ SEQ_RST_N                detector, level shifters,
         └──────────────┴──────────────────────── PD presets, gating ─► RST_N
 ```
 
@@ -34,9 +34,9 @@ limit when the input crosses over.
 |---|---|---|
 | Divider | `spice/slodrop_divider.spice` | PD switch, 27-unit `res_high_po` string, eight trim taps, decoder and mux, MIM speed-up capacitor, start-up hold of VDIV at VREF with its RC timer |
 | Bias | `spice/slodrop_bias.spice` | beta multiplier, start-up, PD off-state, `BIAS_OK` |
-| Comparator | `spice/slodrop_comparator.spice` | input quad, isolated-well stacks, drain cascodes, mirror diodes, PD clamps |
+| Comparator | `spice/slodrop_comparator.spice`, `layout/slodrop_comparator.py` | input quad, isolated-well stacks, drain cascodes, mirror diodes, PD clamps; drawn |
 | Second stage | `spice/slodrop_stage2.spice` | push-pull mirrors, steered hysteresis current, PD preset of `OUT2` |
-| Output | `spice/slodrop_output.spice` | Schmitt trigger, level-up shifters with presets, sequencer reset, `RST_N` driver |
+| Output | `spice/slodrop_output.spice` | `OUT2` detector and Schmitt trigger, level-up shifters with presets, sequencer reset, `RST_N` driver |
 | Sequencer | `rtl/slodrop_sequencer.sv` | synchroniser and 12-clock count; `spice/slodrop_sequencer.spice` is generated from it |
 | Analog chain | `spice/slodrop_analog.spice` | the five analog blocks, `READY` as an input |
 | Macro | `spice/slodrop.spice` | analog chain and sequencer |
@@ -56,35 +56,65 @@ limit when the input crosses over.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with kit
-junction areas and estimated wire loads, and was printed by
-`signoff sim signoff/slodrop.toml BENCH --corner CORNER` on the circuits of
-this revision. CI's `signoff run` repeats all of them. The threshold sigma is
-30 fixed-seed mismatch samples at tt, as the row asks.
+The comparator core is drawn, and every figure below comes from the detector
+with that core extracted (capacitance only) and the other four analog blocks
+as schematics with kit junction areas and estimated wire loads. The figures
+were printed by `signoff run signoff/slodrop.toml` on this revision, which CI
+repeats. The threshold sigma is 30 fixed-seed mismatch samples at tt, as the
+row asks.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Delay, 1 ns step to 50 mV below the threshold | at most 100 ns | 96.2 ns | **108.9 ns, missed** | 91.1 ns | delay |
-| Delay, stretch | at most 60 ns | 96.2 ns, missed | 108.9 ns, missed | 91.1 ns, missed | delay |
-| Falling threshold, trim code 4 | 1600 to 1640 mV | 1622.0 mV | 1621.2 mV | 1623.9 mV | threshold |
-| Threshold sigma | at most 8 mV | 7.27 mV | | | threshold |
-| Hysteresis | 20 to 50 mV | 27.0 mV | 22.9 mV | 41.1 mV | threshold |
+| Delay, 1 ns step to 50 mV below the threshold | at most 100 ns | 81.2 ns | 93.3 ns | 75.2 ns | delay |
+| Delay, stretch | at most 60 ns | 81.2 ns, missed | 93.3 ns, missed | 75.2 ns, missed | delay |
+| Falling threshold, trim code 4 | 1600 to 1640 mV | 1623.0 mV | 1621.8 mV | 1629.7 mV | threshold |
+| Threshold sigma | at most 8 mV | 7.51 mV | | | threshold |
+| Hysteresis | 20 to 50 mV | 28.2 mV | 23.4 mV | 45.2 mV | threshold |
 | Droop record, wrong or late events | 0 | 0 | 0 | 0 | droop |
-| Highest `rst_n` with VCORE absent | at most 0.3 V | 0.011 V | 0.018 V | 0.009 V | absent |
-| Thin-oxide stress | at most 1.95 V | 1.443 V | 1.545 V | 1.318 V | stress |
-| Power-down VAON current | at most 100 nA | | | 19.8 nA | pdcurrent |
-| Power-down VCORE current | reported | | | 1556 nA | pdcurrent |
-| Wake-up, PD falling to valid `rst_n` | at most 2 us | 1.39 us | 1.43 us | 1.39 us | wakeup |
-| Highest `rst_n` before release | at most 0.3 V | 0.001 V | 0.010 V | 0.001 V | wakeup |
-| Start-up, bias and battery nodes within 5% | at most 1.2 us | 0.74 us | 0.86 us | 0.63 us | startup |
-| Active power, clock running | at most 50 uW | 46.9 uW | | | power |
-| Input noise to 10 MHz, stretch (estimate from .noise) | at most 500 uV | 515.5 uV, missed | 510.7 uV, missed | 549.9 uV, missed | noise |
+| Highest `rst_n` with VCORE absent | at most 0.3 V | 0.011 V | 0.013 V | 0.009 V | absent |
+| Thin-oxide stress | at most 1.95 V | 1.437 V | 1.539 V | 1.312 V | stress |
+| Power-down VAON current | at most 100 nA | | | 11.5 nA | pdcurrent |
+| Power-down VCORE current | reported | | | 1568 nA | pdcurrent |
+| Wake-up, PD falling to valid `rst_n` | at most 2 us | 1.59 us | 1.64 us | 1.54 us | wakeup |
+| Highest `rst_n` before release | at most 0.3 V | 0.005 V | 0.005 V | 0.000 V | wakeup |
+| Start-up, bias and battery nodes within 5% | at most 1.2 us | 0.82 us | 0.92 us | 0.72 us | startup |
+| Active power, clock running | at most 50 uW | 47.2 uW | | | power |
+| Input noise to 10 MHz, stretch (estimate from .noise) | at most 500 uV | 513.9 uV, missed | 506.2 uV, missed | 563.5 uV, missed | noise |
 | Sequencer reset on a slow VCORE ramp, wrong events (own row) | 0 | 0 | 0 | 0 | vcore_ramp |
+| VAON ramp with VCORE up, wrong events (own row) | 0 | 0 | 0 | 0 | aon_ramp |
+| Battery difference at the end of the VDIV hold (own row) | at most 2 mV | 0.60 mV | 0.34 mV | 0.85 mV | startup |
+
+`signoff run signoff/comparator.toml` judges the drawn core alone: Magic and
+KLayout DRC clean, netgen LVS matched, and the delay row met with the same
+figures as above. With the comparator's schematic and its estimated wire loads
+in place of the extraction, the delay at ss_cold is 90.7 ns, 2.6 ns under the
+extracted figure. Outside CI,
+`make mismatch` runs 100 samples of the threshold bench on the schematic:
+6.73 mV sigma at tt and 7.43 mV at ss_cold, with hysteresis from 21.8 to
+29.6 mV over all 200 samples. `make crossings` runs the shortest benches at the
+corners that cross process, supply and passives; every binding figure passed
+(tables in `doc/design_notes.rst`).
 
 The model's agreement, the sequencer's own bench and reset test, and its
-OpenROAD flow have no bench yet. These rows, the missed delay at ss_cold, the
-comparator's layout and the planted faults are listed in `signoff/pending`.
-Stretch rows gate nothing.
+OpenROAD flow have no bench yet. These rows, and the planted faults not built
+yet, are listed in `signoff/pending`. Stretch rows gate nothing.
+
+## Layout
+
+The comparator core is drawn, 58.5 by 84.0 um. Its input quad is two rows of
+two units per device, ABCD over DCBA between dummies, each unit in its own
+n-well; the stacks' NMOS sit in isolated p-wells in one deep n-well, and a VSS
+ring surrounds the block. `make layout` draws `build/layout/slodrop_comparator.gds`
+with `layout/slodrop_comparator.py`. The picture below is generated from that
+GDS by `make png` (`layout/plot_layout.py`) and is not edited by hand.
+
+![Comparator core layout](doc/comparator_layout.png)
+
+`signoff/comparator.toml` runs Magic and KLayout DRC, netgen LVS, a
+capacitance-only extraction and the delay row on the extracted core, and
+`signoff/slodrop.toml` simulates that extraction in every bench of the
+detector. The other four analog blocks are not drawn yet and are simulated as
+schematics with estimated wire loads.
 
 ## Using it
 
@@ -101,8 +131,10 @@ designing. `make netlist` refreshes the committed sequencer netlist after an
 RTL change; CI rebuilds it and compares.
 
 The project needs these tools: `signoff` (the sign-off command), ngspice,
+Magic, netgen and KLayout (for the comparator's DRC, LVS and extraction),
 Yosys with its built-in `read_slang`, Icarus Verilog, GNU make, and Python 3
-with the packages in `requirements.txt`. `.ci/run` installs what it can and
+with the packages in `requirements.txt` (the `klayout` package draws the
+layout). `.ci/run` installs what it can and
 stops if one of the others is missing.
 
 `signoff run signoff/slodrop.toml` judges every row of the specification at
