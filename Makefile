@@ -49,5 +49,40 @@ demo: setup sequencer
 	$(SIGNOFF) sim $(CONFIG) droop --corner tt
 	$(PYTHON) scripts/plot_droop.py $(DROOP_RUN)/droop_wave.txt build/demo/droop_tt.png
 
+# threshold mismatch, every sample's three figures kept, at each corner
+MISMATCH_CONFIG := sweeps/mismatch.toml
+MISMATCH_CORNERS ?= tt,ss_cold
+MISMATCH_SAMPLES ?= 100
+MISMATCH_OUT := build/mismatch
+
+.PHONY: mismatch crossings
+
+# The summary fails on a sample that did not simulate, since its figures are
+# then missing. After a good summary the target keeps signoff's own status.
+mismatch: sequencer
+	rm -rf $(MISMATCH_OUT)
+	$(SIGNOFF) sim $(MISMATCH_CONFIG) threshold --samples $(MISMATCH_SAMPLES) --corner $(MISMATCH_CORNERS) \
+		-j 2 --out $(MISMATCH_OUT); status=$$?; \
+	$(PYTHON) scripts/mismatch_summary.py $(MISMATCH_OUT)/spec/values.csv \
+		--corners $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) || exit 1; \
+	echo "signoff sim exit status $$status"; exit $$status
+
+# each block's shortest bench at the crossings of process, supply and passives
+CROSSINGS_CONFIG := sweeps/crossings.toml
+CROSSINGS_OUT := build/crossings
+CROSSING_BENCHES ?= threshold delay stress startup pdcurrent droop vcore_ramp
+CROSSING_SIM = $(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --samples 0 -j 2
+
+# Every crossing runs even when one fails, and the table judges them all.
+crossings: sequencer
+	rm -rf $(CROSSINGS_OUT)
+	-$(CROSSING_SIM) --corner ss_cold --at vdd=3.465 --out $(CROSSINGS_OUT)/ss_cold_vaon_high
+	-$(CROSSING_SIM) --corner ff_hot --at vdd=3.135 --out $(CROSSINGS_OUT)/ff_hot_vaon_low
+	-$(CROSSING_SIM) --corner ss_rc_low --out $(CROSSINGS_OUT)/ss_rc_low
+	-$(CROSSING_SIM) --corner ff_rc_high --out $(CROSSINGS_OUT)/ff_rc_high
+	$(PYTHON) scripts/crossings_table.py --rst --config $(CROSSINGS_CONFIG) --benches "$(CROSSING_BENCHES)" \
+		ss_cold_vaon_high=$(CROSSINGS_OUT)/ss_cold_vaon_high ff_hot_vaon_low=$(CROSSINGS_OUT)/ff_hot_vaon_low \
+		ss_rc_low=$(CROSSINGS_OUT)/ss_rc_low ff_rc_high=$(CROSSINGS_OUT)/ff_rc_high
+
 clean:
 	rm -rf build
