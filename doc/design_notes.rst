@@ -469,3 +469,136 @@ fixed capacitors (29.3 fF and 35.9 fF on each quad source node, 7.7 fF on each
 cascode source) the delay is 84.5 ns at tt and 96.6 ns at ss_cold, an upper
 bound because the junctions are reverse-biased (ngspice decks copied from the
 delay runs, not committed).
+
+Mismatch over 100 samples
+-------------------------
+
+``make mismatch`` runs the threshold bench over 100 fixed-seed mismatch samples
+at tt and ss_cold and prints a summary of each corner. On the schematic of
+commit 571b7e4 (the circuits of this revision before the comparator's
+extraction) it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Falling mean
+     - Falling sigma
+     - Rising sigma
+     - Lowest hysteresis
+     - Highest hysteresis
+     - Under 20 mV
+   * - tt
+     - 1622.93 mV
+     - 6.73 mV
+     - 6.76 mV
+     - 26.69 mV
+     - 29.61 mV
+     - 0
+   * - ss_cold
+     - 1621.87 mV
+     - 7.43 mV
+     - 7.47 mV
+     - 21.81 mV
+     - 25.08 mV
+     - 0
+
+The sigma at tt is above the 6.5 mV we aimed for and within the
+specification's 8 mV, and the 30-sample figure that CI judges is 7.28 mV on
+the schematic and 7.51 mV with the comparator extracted, whose devices draw
+other numbers. The hysteresis held 20 mV in every sample at both corners, with
+1.8 mV to spare at ss_cold. ff_hot was not run with mismatch. Its nominal
+hysteresis with the comparator extracted is 45.2 mV, and the 30 samples at tt
+spread by 0.55 mV sigma, about 2% of the value.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at the crossings that
+the specification's ranges allow: ss at -40 C with VAON at 3.465 V, ff at
+125 C with 3.135 V, ss devices with low resistors and capacitors at -40 C and
+3.135 V (``ss_rc_low``), and ff devices with high ones at 125 C and 3.465 V
+(``ff_rc_high``). The runs were made on the schematic of commit 571b7e4,
+without mismatch. Every binding figure passed, so no block needed a change and
+no row was added:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - ss_cold_vaon_high
+     - ff_hot_vaon_low
+     - ss_rc_low
+     - ff_rc_high
+   * - ``threshold``
+     - ``vth_fall_mv``
+     - at least 1600, at most 1640
+     - 1622.8 mV
+     - 1626.7 mV
+     - 1621.4 mV
+     - 1628.1 mV
+   * - ``threshold``
+     - ``hyst_mv``
+     - at least 20, at most 50
+     - 22.924 mV
+     - 42.814 mV
+     - 23.282 mV
+     - 35.118 mV
+   * - ``delay``
+     - ``delay_ns``
+     - at most 100
+     - 87.013 ns
+     - 73.696 ns
+     - 72.514 ns
+     - 83.244 ns
+   * - ``delay``
+     - ``delay_ns``
+     - at most 60 (stretch)
+     - 87.013 ns, missed
+     - 73.696 ns, missed
+     - 72.514 ns, missed
+     - 83.244 ns, missed
+   * - ``stress``
+     - ``thin_max_v``
+     - at most 1.95
+     - 1.5484 V
+     - 1.3151 V
+     - 1.5954 V
+     - 1.2588 V
+   * - ``startup``
+     - ``settle_us``
+     - at most 1.2
+     - 0.98635 us
+     - 0.71461 us
+     - 0.70293 us
+     - 0.98079 us
+   * - ``pdcurrent``
+     - ``iaon_pd_na``
+     - at most 100
+     - 0.33678 nA
+     - 18.447 nA
+     - 0.29788 nA
+     - 19.326 nA
+   * - ``pdcurrent``
+     - ``icore_pd_na``
+     - no limit (stretch)
+     - 665.57 nA
+     - 1527.8 nA
+     - 665.86 nA
+     - 1584.8 nA
+   * - ``droop``
+     - ``missed_events``
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``vcore_ramp``
+     - ``missed_events``
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0

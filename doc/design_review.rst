@@ -204,9 +204,10 @@ saved. Its cases C1 to C5 and the bias overshoot are below. Runs named
      - The output detector of C5 removed the Schmitt trigger's share, so the
        hysteresis current was raised to 7/6 of a bias unit, which puts ss_cold
        near the geometric middle of the window for its temperature ratio.
-     - threshold bench: 28.3 mV at tt (30 samples 26.7 to 29.6 mV), and step
-       decks give 23.3 mV at ss_cold and 43.9 mV at ff_hot. ``make mismatch``
-       and ``make crossings`` results are in the design notes.
+     - threshold bench with the comparator extracted: 28.2 mV at tt, 23.4 mV
+       at ss_cold, 45.2 mV at ff_hot. ``make mismatch`` on the schematic,
+       100 samples each at tt and ss_cold: 21.8 to 29.6 mV. ``make
+       crossings``: 22.9 mV at ss with 3.465 V, 42.8 mV at ff with 3.135 V.
    * - C5
      - 50 ns of the delay at ss_cold pass while the mirror gates leave their
        1.80 V state, then ``out2`` climbs slowly to the Schmitt trip near 1.3 V.
