@@ -6,9 +6,9 @@ The reviewers worked concrete cases through it at the worst corner and
 recomputed its budgets, and reported only faults that they could show. A
 second reading of the plan added R14 to R16. The table keeps each finding with
 its failing case, its severity, the fix, and the bench or run that covers it
-with the figure that run printed. Figures come from ``signoff sim`` runs of
-the named bench at the named corner on the schematic, unless the entry says
-otherwise.
+with the figure that run printed. Figures come from ``signoff run
+signoff/slodrop.toml`` at the current revision, with the comparator extracted
+and the other blocks as schematics, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ otherwise.
      - PD-driven presets put both shifter outputs at their masked level and
        ``out2`` at VAON.
      - wakeup bench (PD pulses of 50 ns and 5 us, VCORE back after PD):
-       ``masked_max_v`` 0.001 V at tt, 0.010 V at ss_cold and 0.001 V at ff_hot.
+       ``masked_max_v`` 0.005 V at tt, 0.005 V at ss_cold and 0.000 V at ff_hot.
    * - R2
      - During a VAON ramp with PD low the thick logic works from about 1.2 V,
        the bias from about 2.1 V, and ``rst_n`` follows VAON in between.
@@ -35,15 +35,15 @@ otherwise.
      - ``bias_ok`` term in the ``rst_n`` gate, and a stage 2 that reads VCORE
        low without bias current.
      - absent bench (VAON ramp from 0 with VCORE absent): ``rst_max_v``
-       0.011 V at tt, 0.018 V at ss_cold, 0.009 V at ff_hot.
+       0.011 V at tt, 0.013 V at ss_cold, 0.009 V at ff_hot.
    * - R3
      - With the thick NMOS bodies at VSS, body effect at ss_cold needs 3.0 to
        3.56 V for the battery and starves the stacks.
      - serious
      - M3, M4 and the battery diodes in isolated p-wells tied to their
        sources.
-     - Stress bench at ss_cold, active at 1.71 V: M3 keeps 0.31 V of VDS.
-       Threshold bench at ss_cold: 1621.2 mV.
+     - Stress bench at ss_cold, active at 1.71 V: M3 keeps 0.34 V of VDS.
+       Threshold bench at ss_cold: 1621.8 mV.
    * - R4
      - A drain cascode in the VAON n-well has 1.3 to 1.6 V of VSG and leaves
        M1 in triode.
@@ -52,15 +52,15 @@ otherwise.
        w=4 l=1. At ff_hot M2 keeps only 0.03 V of VSD at 1.89 V, far above
        the threshold, which only limits stack B's current there.
      - stress bench, which prints the VSD of M1 and M2 and the VDS of M3 and
-       M4 while active: M2 0.030 V at ff_hot. Delay at ff_hot 91.1 ns.
+       M4 while active: M2 0.029 V at ff_hot. Delay at ff_hot 75.2 ns.
    * - R5
      - The battery nodes recharge for 0.4 to 1 us after PD falls at ss_cold,
        so ``ready`` can release on a stale comparator.
      - serious
      - Battery feeds of 1.5 uA, a count of 12 after the synchroniser, the
        start-up figure extended to the battery nodes, and the presets of R1.
-     - startup bench: ``settle_us`` 0.74 us at tt, 0.86 us at ss_cold,
-       0.63 us at ff_hot. Wakeup bench with VCORE 51 mV below the threshold,
+     - startup bench: ``settle_us`` 0.82 us at tt, 0.92 us at ss_cold,
+       0.72 us at ff_hot. Wakeup bench with VCORE 51 mV below the threshold,
        which also needed the start-up hold of VDIV (see the design notes).
    * - R6
      - At ss_cold and 18.5 mV of input overdrive, the planned 1.5 uA second
@@ -77,13 +77,13 @@ otherwise.
      - Mirror units long for a high overdrive, so their current mismatch stays
        low at 9 um2 (see R15), with the higher stack current dividing their
        share of the offset.
-     - threshold bench, 30 samples: 7.28 mV at tt on the schematic; the
-       offset by device is in the design notes.
+     - threshold bench, 30 samples: 7.51 mV at tt (7.28 mV on the
+       schematic); the offset by device is in the design notes.
    * - R8
      - The top switch's on-resistance moves the threshold one way only.
      - minor
      - Switch below 700 ohm, counted as systematic.
-     - threshold bench: 1622.0 mV at tt, 1621.2 mV at ss_cold, 1623.9 mV at
+     - threshold bench: 1623.0 mV at tt, 1621.8 mV at ss_cold, 1629.7 mV at
        ff_hot.
    * - R9
      - Reversing the tap order moves code 4 by one step, which stays inside
@@ -104,7 +104,7 @@ otherwise.
      - minor
      - The noise bench adds 4kT times a replica switch's on-resistance and
        prints that part.
-     - noise bench: ``switch_uvrms`` 57.7 uV of 515.5 uV at tt.
+     - noise bench: ``switch_uvrms`` 57.7 uV of 513.9 uV at tt.
    * - R12
      - A capacitive ratio error of a few percent costs 1 to 2 mV of the
        overdrive for the whole delay.
@@ -118,7 +118,8 @@ otherwise.
        current, which no row limits.
      - minor
      - Reported only.
-     - absent bench: ``iaon_absent_ua`` 18.4 uA at tt.
+     - absent bench: ``iaon_absent_ua`` 15.9 uA at tt, averaged after the
+       VDIV hold (see C3).
    * - R14
      - VCORE ramping slowly with PD low: the sequencer's reset never rises,
        and the flops start in any state, with ``ready`` possibly set or the
@@ -147,8 +148,8 @@ otherwise.
      - The top loads are unmirrored weak-inversion PMOS diodes, and the
        ``gate_pa`` diode sits on its own folded branch, so it costs the stack
        no headroom.
-     - stress bench at ss_cold, active at 1.71 V: M3 keeps 0.31 V and M4
-       0.28 V of VDS.
+     - stress bench at ss_cold, active at 1.71 V: M3 keeps 0.34 V and M4
+       0.31 V of VDS.
 
 Review of the circuit as built
 ------------------------------
@@ -175,11 +176,12 @@ saved. Its cases C1 to C5 and the bias overshoot are below. Runs named
      - serious
      - ``bias_ok`` is a third input of the sequencer's reset NAND, so every
        bias start resets the count.
-     - aon_ramp bench, the project's own row ``aon_ramp_reset``: no wrong event
-       at tt, ss_cold or ff_hot, ``rst_n`` under 0.012 V until its release
-       1.38, 1.33 and 1.37 us after ``bias_ok``, and under 0.012 V throughout
-       at 1.57 V. With the NAND's third input removed in a copy, the same bench
-       gave 4 wrong events at ss_cold.
+     - aon_ramp bench, the project's own row ``aon_ramp_reset``, in ``signoff
+       run`` with the comparator extracted: no wrong event at tt, ss_cold or
+       ff_hot, ``rst_n`` under 0.012 V until its release 1.35, 1.38 and 1.35 us
+       after ``bias_ok``, and under 0.012 V throughout at 1.57 V. With the
+       NAND's third input removed in a copy (``signoff sim``, schematic), the
+       same bench gave 4 wrong events at ss_cold.
    * - C2
      - The start-up row's 5% of the battery nodes is 90 to 140 mV, while their
        difference meets the input one for one against 18.5 mV of overdrive.
@@ -187,16 +189,18 @@ saved. Its cases C1 to C5 and the bias overshoot are below. Runs named
      - The startup bench prints the battery difference less the input
        difference in the 20 ns before the VDIV hold ends, against its final
        value.
-     - the project's own row ``battery_hold`` (at most 2 mV): 0.51 mV at tt,
-       0.27 mV at ss_cold, 0.78 mV at ff_hot.
+     - the project's own row ``battery_hold`` (at most 2 mV), in ``signoff
+       run`` with the comparator extracted: 0.60 mV at tt, 0.34 mV at ss_cold,
+       0.85 mV at ff_hot.
    * - C3
      - The absent bench averaged its current over 4 to 5 us, which holds the
        bias start and the VDIV hold after PD falls at 3.5 us.
      - minor
      - The window starts 100 ns after the hold ends, read from the precharge
        signal, and the bench fails if no hold is found.
-     - absent bench: ``iaon_absent_ua`` 16.0 uA at tt, 16.7 uA at ss_cold,
-       17.8 uA at ff_hot (18.4 uA at tt over the old window).
+     - absent bench in ``signoff run`` with the comparator extracted:
+       ``iaon_absent_ua`` 15.9 uA at tt, 15.7 uA at ss_cold, 17.8 uA at ff_hot
+       (18.4 uA at tt over the old window, ``signoff sim`` on the schematic).
    * - C4
      - Hysteresis 2.9 mV above its floor at ss_cold, with no mismatch run or
        crossing to judge it.
