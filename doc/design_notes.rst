@@ -407,6 +407,17 @@ at VCORE, against 7.27 mV from 30 samples. The cascodes and top loads have
 sensitivities below 0.003. At w=0.5 the PMOS mirrors' spread is 8.58 mV but their
 sensitivity falls to 0.096 for XPA, so their share grows only to 1.0 mV.
 
+A second method agrees. In the kit's models a device's ``mult`` enters only
+under the square root of each mismatch term, so a scratch copy with a very
+large ``mult`` on every device outside one group leaves mismatch on that group
+alone. On the same seeds, the groups gave, as threshold sigma at VCORE over 30
+samples (100 where given): mirrors 5.34 mV (4.82 mV), battery NMOS 2.30 mV
+(3.04 mV), quad 2.27 mV, feeds 2.11 mV and divider 1.45 mV (1.36 mV). The
+loads, cascodes, bias, output block and hysteresis units together stay under
+0.3 mV. The sum of the group shifts reproduced the shift with every device on
+within 0.34 mV rms per sample. These runs were scratch copies of the threshold
+bench at tt, not committed.
+
 The NMOS mirrors set the offset, and only a longer L lowers their share. L=8
 would take it from 1.63 to 1.22 mV and the threshold sigma to about 6.6 mV, at
 the cost of 16 ns at ss_cold. The battery NMOS come next, and twice their area
