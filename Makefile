@@ -74,7 +74,7 @@ MISMATCH_OUT := build/mismatch
 
 # The summary fails on a sample that did not simulate, since its figures are
 # then missing. After a good summary the target keeps signoff's own status.
-mismatch: sequencer
+mismatch: sequencer layout
 	rm -rf $(MISMATCH_OUT)
 	$(SIGNOFF) sim $(MISMATCH_CONFIG) threshold --samples $(MISMATCH_SAMPLES) --corner $(MISMATCH_CORNERS) \
 		-j 2 --out $(MISMATCH_OUT); status=$$?; \
@@ -89,7 +89,7 @@ CROSSING_BENCHES ?= threshold delay stress startup pdcurrent droop vcore_ramp
 CROSSING_SIM = $(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --samples 0 -j 2
 
 # Every crossing runs even when one fails, and the table judges them all.
-crossings: sequencer
+crossings: sequencer layout
 	rm -rf $(CROSSINGS_OUT)
 	-$(CROSSING_SIM) --corner ss_cold --at vdd=3.465 --out $(CROSSINGS_OUT)/ss_cold_vaon_high
 	-$(CROSSING_SIM) --corner ff_hot --at vdd=3.135 --out $(CROSSINGS_OUT)/ff_hot_vaon_low

@@ -55,7 +55,7 @@ echo "healthy_release_us = $&healthy_release_us"
 echo "healthy_low_after_v = $&healthy_low_after_v"
 set events_healthy = $&events_healthy
 
-* second ramp, VCORE 50 mV below the falling threshold, clock at the same level
+* second ramp, VCORE at 1.57 V, 50 mV below the specified 1.62 V threshold, clock at the same level
 alterparam vcore = 1.57
 reset
 tran 0.5n 4u

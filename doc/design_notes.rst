@@ -267,6 +267,19 @@ helped one start (PD falling, or a 1 us VAON ramp) and hurt the other:
 The bias is unchanged, and the overshoot is shown harmless in the design review
 (startup decks at ss_cold, not committed).
 
+Sequencer count skipped on a VAON ramp
+--------------------------------------
+
+With VCORE already up before VAON, the sequencer's reset pull-down had no gate
+drive, so the sequencer counted to ``ready`` while VAON was still at 0. As VAON
+then ramped, ``pd_n`` and ``vcore_ok`` rose together and the reset NAND never
+reset the sequencer, so only VLOW held ``rst_n``, and VLOW read 0 while VDIV was
+held at VREF. With VCORE at 1.57 V at ss_cold, ``rst_n`` rose 7 ns after
+``bias_ok`` and stayed high until the hold ended. ``bias_ok`` is now a third
+input of the reset NAND, so every bias start resets the count. The aon_ramp
+bench holds the case at every corner, and with the fix removed in a copy it
+counted 4 wrong events at ss_cold.
+
 Detection delay at ss_cold, second round
 ----------------------------------------
 
@@ -450,15 +463,16 @@ isolated p-wells in one deep n-well, and a VSS ring surrounds the block. Magic
 and KLayout DRC are clean and netgen matches the schematic (28 devices, the
 dummies dropped as shorted), in ``signoff run signoff/comparator.toml``.
 
-The first drawing gave 109.1 ns at tt. Removing the extracted capacitance net
-by net showed about 0.34 ns per fF on ``gate_pa``, 0.23 ns on ``diode_a`` and
+The first drawing, on the circuits before the output detector (Schmitt trigger
+on ``out2``, XPA at w=1.5), gave 109.1 ns at tt against 96.2 ns on the
+schematic. Removing the extracted capacitance net by net showed about 0.34 ns per fF on ``gate_pa``, 0.23 ns on ``diode_a`` and
 0.12 ns on VDIV. Long routing channels at the block's sides and XPA's place in
 the load row had put 15 to 23 fF on each mirror net, and metal1 along the full
 length of each diffusion strip coupled drains to their gates. Short metal3
 straps at each net's middle riser now replace the side channels, XPA has its
 own n-well beside XFN, the mirror devices sit side by side rather than
 interleaved, and metal1 covers only the exit end of each strip, with li along
-the rest.
+the rest. On the same circuits this gave 98.5 ns at tt.
 
 With the final sizes the delay is 81.2 ns at tt (``signoff sim
 signoff/comparator.toml delay``), 93.3 ns at ss_cold and 75.2 ns at ff_hot

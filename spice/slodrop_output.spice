@@ -17,7 +17,7 @@ XNBN no_bias BIAS_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=
 * 1.3 V. OUT2 climbs slowly at ss_cold, so the lower trip saves about 13 ns.
 * The load draws current only while OUT2 is high, in a brown-out.
 XDN det OUT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gate, OUT2 is the slowest node
-XDP det PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a fifth of a bias unit, keeps the trip near the threshold
+XDP det PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a fifth of a bias unit, puts the trip just above the NMOS threshold
 
 * Schmitt trigger on det, drives VLOW
 XSP1 schmitt_p det VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast VLOW rise, detection path
