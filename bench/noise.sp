@@ -18,6 +18,11 @@ Btemp temp_c 0 v = temper
 * keep the healthy branch, hysteresis off, when the operating point is solved
 .nodeset v(xdut.vlow)=0
 
+* At the default iteration limit a step of the sweep falls back to gmin
+* stepping, which lands on the tripped branch as soon as it exists, 28 mV above
+* the falling threshold. With more iterations the sweep stays healthy.
+.options itl1=500 itl2=500
+
 .control
 op
 let r_on = 0.01 / abs(i(Vrsw_drain))
@@ -28,18 +33,34 @@ set switch_v2 = "$&switch_v2"
 let switch_kohm = r_on / 1000
 echo "switch_kohm = $&switch_kohm"
 
-* where OUT2 crosses mid-supply on the way down, before the Schmitt flips
-dc Vcore 1.75 1.50 -0.0002
-let half = v(vaon)[0] / 2
+* the healthy branch's last point on the way down
+* meas misplaces crossings on a falling sweep, so count the healthy points
+let half = v(vaon) / 2
 set half = "$&half"
-meas dc vmid when v(xdut.out2)=$half rise=1
-alter Vcore dc = $&vmid
+dc Vcore 1.75 1.50 -0.0005
+let healthy = v(xdut.vlow) lt $half
+let last = mean(healthy) * length(healthy) - 1
+set last = "$&last"
+let vfold = v(vcore_source)[$last]
+let vfold_mv = vfold * 1000
+echo "fold_vcore_mv = $&vfold_mv"
 
-noise v(xdut.out2) Vcore dec 20 1 10meg
-setplot noise2
-let switch_uvrms = sqrt($switch_v2) * 1e6
-let vn_uvrms = sqrt(inoise_total * inoise_total + $switch_v2) * 1e6
-echo "switch_uvrms = $&switch_uvrms"
-echo "vn_uvrms = $&vn_uvrms"
+* 1 mV above it, where the comparator's input is within 0.4 mV of its trip
+let vnoise = vfold + 0.001
+alter Vcore dc = $&vnoise
+op
+let noise_vlow = v(xdut.vlow)
+echo "noise_vlow = $&noise_vlow"
+* no figure from the tripped branch
+if noise_vlow gt $half
+  echo "the noise operating point is on the tripped branch"
+else
+  noise v(xdut.out2) Vcore dec 50 1 10meg
+  * the current plot is the integrated one
+  let switch_uvrms = sqrt($switch_v2) * 1e6
+  let vn_uvrms = sqrt(inoise_total * inoise_total + $switch_v2) * 1e6
+  echo "switch_uvrms = $&switch_uvrms"
+  echo "vn_uvrms = $&vn_uvrms"
+end
 .endc
 .end

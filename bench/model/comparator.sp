@@ -1,0 +1,74 @@
+Slodrop model bench, comparator, second stage and output block stepped at VDIV
+.include @HEADER@
+.include @NETLIST@
+
+.param vdiv_healthy=@VDIV_HEALTHY@
+.param step_level=0.55
+.param ramp_on=1
+
+Vaon vaon 0 {vdd}
+Vcore vcore 0 {vcore}
+Vpd pd 0 0
+Vref vref_source 0 0.6
+Rref vref_source vref 10k
+
+* VDIV as the divider drives it at code 4: the tap's compensation capacitors
+* behind the tap switch's few kilohms
+Vdiv vdiv_source 0 pwl(0 {ramp_on*0.63 + (1-ramp_on)*vdiv_healthy} 2.5u {ramp_on*0.63 + (1-ramp_on)*vdiv_healthy}
++ 2.501u {ramp_on*0.63 + (1-ramp_on)*step_level} 278u {ramp_on*0.575 + (1-ramp_on)*step_level}
++ 283u {ramp_on*0.575 + (1-ramp_on)*step_level} 558u {ramp_on*0.63 + (1-ramp_on)*step_level})
+Rtap vdiv_source tap 100
+Ctap tap 0 1.7p
+Rswitch tap vdiv 3k
+
+Xbias vaon 0 pd pbias nbias bias_ok slodrop_bias
+Xcomparator vaon 0 pd vdiv vref pbias gate_pa gate_nb slodrop_comparator
+Xstage2 vaon 0 pd gate_pa gate_nb pbias vlow out2 slodrop_stage2
+Xoutput vaon vcore 0 pd out2 ready bias_ok pbias vlow seq_rst_n rst_n slodrop_output
+
+* ready high, loads as in the analog chain's fixture
+Rready vcore ready 1k
+Cseq seq_rst_n 0 20f
+Crst rst_n 0 200f
+
+* routing between blocks, as in the analog chain
+Cw_vdiv vdiv 0 5f
+Cw_vref vref 0 5f
+Cw_pbias pbias 0 20f
+Cw_nbias nbias 0 5f
+Cw_gate_pa gate_pa 0 5f
+Cw_gate_nb gate_nb 0 5f
+Cw_out2 out2 0 5f
+Cw_vlow vlow 0 5f
+Cw_bias_ok bias_ok 0 5f
+
+.control
+save v(vdiv) v(rst_n) v(vaon)
+set wr_singlescale
+set wr_vecnames
+
+* trip levels on a ramp of 0.2 mV/us at VDIV
+tran 100n 558u
+let half = v(vaon)[0] / 2
+set half = "$&half"
+meas tran vdiv_fall find v(vdiv) when v(rst_n)=$half fall=1 from=2.5u to=278u
+meas tran vdiv_rise find v(vdiv) when v(rst_n)=$half rise=1 from=283u to=558u
+let vdiv_fall_mv = vdiv_fall * 1000
+let vdiv_rise_mv = vdiv_rise * 1000
+echo "vdiv_fall_mv = $&vdiv_fall_mv"
+echo "vdiv_rise_mv = $&vdiv_rise_mv"
+set vdiv_fall = "$&vdiv_fall"
+alterparam ramp_on = 0
+
+* steps from the healthy level to below the trip, overdrive in mV at VDIV
+* The model bench reads the delays from the waveforms.
+foreach overdrive @OVERDRIVES@
+  let level = $vdiv_fall - $overdrive / 1000
+  set level = "$&level"
+  alterparam step_level = $level
+  reset
+  tran 0.5n 3.2u
+  wrdata step_$overdrive v(vdiv) v(rst_n)
+end
+.endc
+.end
