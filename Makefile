@@ -101,3 +101,15 @@ crossings: sequencer layout
 
 clean:
 	rm -rf build
+
+# the sequencer's Icarus benches and its ORFS flow, as signoff runs them
+SEQUENCER_SIM_OUT := build/sequencer_sim
+FLOW_OUT := build/flow
+
+.PHONY: sequencer-sim flow
+
+sequencer-sim: $(SEQUENCER_V)
+	$(PYTHON) scripts/sequencer_sim.py --out $(SEQUENCER_SIM_OUT)
+
+flow:
+	scripts/sequencer_flow.sh $(FLOW_OUT)
