@@ -113,3 +113,19 @@ sequencer-sim: $(SEQUENCER_V)
 
 flow:
 	scripts/sequencer_flow.sh $(FLOW_OUT)
+
+# long droop records through the model, fitted at each corner
+RECORDS_OUT := build/records
+RECORDS_CORNERS ?= tt,ss_cold,ff_hot
+
+.PHONY: records
+
+# The record fails on a missed trip, and after a good record the target keeps
+# signoff's own status.
+records: sequencer layout
+	rm -rf $(RECORDS_OUT)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(RECORDS_CORNERS) --samples 0 -j 2 \
+		--out $(RECORDS_OUT)/model; status=$$?; \
+	$(PYTHON) scripts/droop_records.py $(RECORDS_OUT)/model/spec/model/*/model.json \
+		--out $(RECORDS_OUT)/records.csv || exit 1; \
+	echo "signoff sim exit status $$status"; exit $$status

@@ -241,23 +241,24 @@ def droop(time, start, bottom, width, edge=5e-9, delay=50e-9):
 def droop_record(divider, comparator, vth_fall, margins, widths, count, noise_rms,
                  seed, start=1.8, step=0.5e-9, tail=1e-6):
     """Trip counts for droops whose bottom sits `margin` above vth_fall
-    (negative: below it), `count` droops per margin and width.
+    (negative: below it), `count` droops per margin and width, each with its
+    own fall and rise times between 1 and 10 ns.
 
-    Returns trips[margin, width]; a trip is rst_n falling at any time in the
-    record, and detected[margin, width] counts trips within 100 ns of VCORE
-    crossing vth_fall."""
+    Returns trips[margin, width], counting rst_n falling at any time in the
+    record, and detected[margin, width], counting it falling within 100 ns of
+    VCORE crossing vth_fall."""
     rng = np.random.default_rng(seed)
     trips = np.zeros((len(margins), len(widths)), dtype=int)
     detected = np.zeros_like(trips)
     for j, width in enumerate(widths):
-        time = np.arange(0.0, 50e-9 + 10e-9 + width + tail, step)
+        time = np.arange(0.0, 50e-9 + 20e-9 + width + tail, step)
         for i, margin in enumerate(margins):
-            clean = droop(time, start, vth_fall + margin, width)
-            vcore = clean + band_limited_noise(rng, (count, len(time)), step, noise_rms)
-            vdiv = divider.response(time, vcore)
-            trip = comparator.trip_time(time, vdiv)
+            edges = rng.uniform(1e-9, 10e-9, size=count)
+            clean = np.array([droop(time, start, vth_fall + margin, width, edge) for edge in edges])
+            vcore = clean + band_limited_noise(rng, clean.shape, step, noise_rms)
+            trip = np.atleast_1d(comparator.trip_time(time, divider.response(time, vcore)))
             trips[i, j] = np.count_nonzero(~np.isnan(trip))
             if margin < 0:
-                crossing = falling_crossing(time, clean, vth_fall)
+                crossing = np.array([falling_crossing(time, row, vth_fall) for row in clean])
                 detected[i, j] = np.count_nonzero(trip <= crossing + 100e-9)
     return trips, detected
