@@ -101,3 +101,27 @@ crossings: sequencer layout
 
 clean:
 	rm -rf build
+
+# threshold at every trim code, and delay against overdrive, at each corner
+SWEEP_CORNERS ?= tt,ss_cold,ff_hot
+SWEEP_JOBS ?= 2
+TRIM_OUT := build/trim
+OVERDRIVE_OUT := build/overdrive
+
+.PHONY: trim overdrive
+
+# The CSV fails on a code or an overdrive whose figures are missing. After a
+# good CSV the target keeps signoff's own status.
+trim: layout
+	rm -rf $(TRIM_OUT)
+	$(SIGNOFF) sim sweeps/trim.toml trim --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out $(TRIM_OUT); status=$$?; \
+	$(PYTHON) scripts/sweep_csv.py trim $(TRIM_OUT)/spec/values.csv \
+		--corners $(SWEEP_CORNERS) --csv $(TRIM_OUT)/trim.csv || exit 1; \
+	echo "signoff sim exit status $$status"; exit $$status
+
+overdrive: layout
+	rm -rf $(OVERDRIVE_OUT)
+	$(SIGNOFF) sim sweeps/overdrive.toml overdrive --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out $(OVERDRIVE_OUT); status=$$?; \
+	$(PYTHON) scripts/sweep_csv.py overdrive $(OVERDRIVE_OUT)/spec/values.csv \
+		--corners $(SWEEP_CORNERS) --csv $(OVERDRIVE_OUT)/overdrive.csv || exit 1; \
+	echo "signoff sim exit status $$status"; exit $$status
