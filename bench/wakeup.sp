@@ -44,5 +44,16 @@ meas tran rst_final find v(rst_n) at=25.5u
 echo "rst_final_v = $&rst_final"
 echo "wake_us = $&wake_us"
 echo "masked_max_v = $&masked_max_v"
+
+* waveform for the datasheet plot, resampled on a 10 ns grid
+set run = $curplot
+setplot new
+let time = vector(2551) * 10n
+setscale time
+let pd = interpolate({$run}.v(pd))
+let vcore = interpolate({$run}.v(vcore))
+let rst_n = interpolate({$run}.v(rst_n))
+set wr_singlescale
+wrdata wakeup_wave.txt pd vcore rst_n
 .endc
 .end
