@@ -153,3 +153,16 @@ overdrive: layout
 	$(PYTHON) scripts/sweep_csv.py overdrive $(OVERDRIVE_OUT)/spec/values.csv \
 		--corners $(SWEEP_CORNERS) --csv $(OVERDRIVE_OUT)/overdrive.csv || exit 1; \
 	echo "signoff sim exit status $$status"; exit $$status
+
+# the datasheet's curves, from make trim, overdrive and records and a wakeup run at tt
+WAKEUP_WAVE := build/wakeup_tt/spec/wakeup/tt/wakeup_wave.txt
+
+.PHONY: plots
+
+$(WAKEUP_WAVE):
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt --samples 0 -j 1 --out build/wakeup_tt
+
+plots: $(WAKEUP_WAVE)
+	$(PYTHON) scripts/plot_datasheet.py --trim $(TRIM_OUT)/trim.csv --overdrive $(OVERDRIVE_OUT)/overdrive.csv \
+		--records $(RECORDS_OUT)/records.csv --wakeup $(WAKEUP_WAVE) \
+		--models $(RECORDS_OUT)/model/spec/model/*/model.json --out doc

@@ -627,3 +627,37 @@ no row was added:
      - 0
      - 0
      - 0
+
+Noise operating point on the tripped branch
+-------------------------------------------
+
+The noise bench took its operating point where ``out2`` crossed mid-supply in a
+``.dc`` sweep of VCORE from 1.75 V down. At the default iteration limit a step
+of that sweep falls back to gmin stepping, and it landed on the tripped branch
+as soon as that branch exists, at the rising threshold. At tt the point was
+1646.9 mV, with VLOW high and the hysteresis current on, so the bench measured
+the comparator balanced against its rising trip rather than its falling one.
+With ``itl1`` and ``itl2`` at 500 the sweep stays on the healthy branch down to
+1624.0 mV, 1 mV from the ramp's 1623.0 mV. The bench now takes the last healthy
+point of the sweep and runs ``.noise`` 1 mV above it, where the comparator's
+input is within 0.4 mV of its trip. ``meas`` placed the VLOW crossing of this
+falling sweep at 1645.7 mV, where the printed sweep shows it between 1624.2 and
+1624.0 mV, so the deck counts the healthy points instead.
+
+The integration changed as well. At 20 points a decade ngspice's
+``inoise_total`` read 510.6 uV for the chain alone at tt, and at 200 points
+479.7 uV, against 476.4 uV from the model's power-law integration of the same
+200-point spectrum. The bench now runs 50 points a decade. The stretch figure
+went from 513.9, 506.2 and 563.5 uV to 484.7, 478.3 and 529.7 uV at tt,
+ss_cold and ff_hot (``signoff sim`` of the noise bench, ``build/noise_tt`` and
+``build/noise_corners``). ff_hot still misses the 500 uV stretch row.
+
+Model fit on quantised trip times
+---------------------------------
+
+The first comparator fit returned its starting values. The model's trip time
+was the first grid point past the charge, so the least-squares solver's small
+steps in the parameters changed no delay and it saw a flat error. The trip time
+is now interpolated within the grid step where the integral crosses the
+charge. The fit now reproduces its five step runs within 1.0 % at tt, 1.8 %
+at ss_cold and 0.6 % at ff_hot (``make records``, ``build/records/model``).

@@ -56,12 +56,19 @@ limit when the input crosses over.
 
 ## Results
 
-The comparator core is drawn, and every figure below comes from the detector
-with that core extracted (capacitance only) and the other four analog blocks
-as schematics with kit junction areas and estimated wire loads. The figures
-were printed by `signoff run signoff/slodrop.toml` on this revision, which CI
-repeats. The threshold sigma is 30 fixed-seed mismatch samples at tt, as the
-row asks.
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with
+the run behind each figure, the threshold at every trim code, the delay against
+overdrive, the model and its droop records, and the sequencer's figures. The
+table below follows it.
+
+The comparator core is drawn, and every analog figure below comes from the
+detector with that core extracted (capacitance only) and the other four analog
+blocks as schematics with kit junction areas and estimated wire loads. The
+figures are printed by `signoff run signoff/slodrop.toml`, which CI runs on
+every landing. The noise figures were printed by `signoff sim` of the noise
+bench after its operating point was mended (`build/noise_tt`,
+`build/noise_corners`). The threshold sigma is 30 fixed-seed mismatch samples
+at tt, as the row asks.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -70,34 +77,59 @@ row asks.
 | Falling threshold, trim code 4 | 1600 to 1640 mV | 1623.0 mV | 1621.8 mV | 1629.7 mV | threshold |
 | Threshold sigma | at most 8 mV | 7.51 mV | | | threshold |
 | Hysteresis | 20 to 50 mV | 28.2 mV | 23.4 mV | 45.2 mV | threshold |
+| Model's delay at 50 mV against the transistors | at most 15 % | 0.79 % | 0.55 % | 1.74 % | model |
+| Model's falling threshold, trim code 4 (own row) | 1600 to 1640 mV | 1623.0 mV | 1621.8 mV | 1629.7 mV | model |
 | Droop record, wrong or late events | 0 | 0 | 0 | 0 | droop |
 | Highest `rst_n` with VCORE absent | at most 0.3 V | 0.011 V | 0.013 V | 0.009 V | absent |
 | Thin-oxide stress | at most 1.95 V | 1.437 V | 1.539 V | 1.312 V | stress |
 | Power-down VAON current | at most 100 nA | | | 11.5 nA | pdcurrent |
-| Power-down VCORE current | reported | | | 1568 nA | pdcurrent |
+| Power-down VCORE current, clock running | reported | | | 1568 nA | pdcurrent |
 | Wake-up, PD falling to valid `rst_n` | at most 2 us | 1.59 us | 1.64 us | 1.54 us | wakeup |
 | Highest `rst_n` before release | at most 0.3 V | 0.005 V | 0.005 V | 0.000 V | wakeup |
 | Start-up, bias and battery nodes within 5% | at most 1.2 us | 0.82 us | 0.92 us | 0.72 us | startup |
 | Active power, clock running | at most 50 uW | 47.2 uW | | | power |
-| Input noise to 10 MHz, stretch (estimate from .noise) | at most 500 uV | 513.9 uV, missed | 506.2 uV, missed | 563.5 uV, missed | noise |
+| Input noise to 10 MHz, stretch (estimate from .noise) | at most 500 uV | 484.7 uV | 478.3 uV | 529.7 uV, missed | noise |
 | Sequencer reset on a slow VCORE ramp, wrong events (own row) | 0 | 0 | 0 | 0 | vcore_ramp |
 | VAON ramp with VCORE up, wrong events (own row) | 0 | 0 | 0 | 0 | aon_ramp |
 | Battery difference at the end of the VDIV hold (own row) | at most 2 mV | 0.60 mV | 0.34 mV | 0.85 mV | startup |
+
+The sequencer's rows have no process corner of their own. Its Icarus bench
+(RTL and gate netlist) counts 0 failed checks and its reset test 0 unknown
+outputs. The stock OpenROAD flow routes it on sky130hd with 0 violations, and
+OpenSTA gives 78.3 ns of setup slack (slow) and 0.19 ns of hold slack (fast) at
+10 MHz with a 5% derate (benches sequencer and flow, `build/logic`).
 
 `signoff run signoff/comparator.toml` judges the drawn core alone: Magic and
 KLayout DRC clean, netgen LVS matched, and the delay row met with the same
 figures as above. With the comparator's schematic and its estimated wire loads
 in place of the extraction, the delay at ss_cold is 90.7 ns, 2.6 ns under the
-extracted figure. Outside CI,
-`make mismatch` runs 100 samples of the threshold bench on the schematic:
-6.73 mV sigma at tt and 7.43 mV at ss_cold, with hysteresis from 21.8 to
-29.6 mV over all 200 samples. `make crossings` runs the shortest benches at the
-corners that cross process, supply and passives; every binding figure passed
-(tables in `doc/design_notes.rst`).
+extracted figure.
 
-The model's agreement, the sequencer's own bench and reset test, and its
-OpenROAD flow have no bench yet. These rows, and the planted faults not built
-yet, are listed in `signoff/pending`. Stretch rows gate nothing.
+Four planted faults are [[fault]] entries, each a patch applied to a copy:
+the hysteresis switched by the wrong phase (caught by the hysteresis row),
+TRIM[2] and TRIM[0] swapped at the decoder (caught by the threshold row and
+by the model's threshold row), an input-quad well tied to VAON (caught by LVS
+in `signoff/comparator.toml`) and the sequencer's count cut from 12 to 2
+(caught by the sequencer bench).
+
+Make targets outside CI record longer runs, and their results, failures too,
+are in the datasheet and `doc/design_notes.rst`:
+
+| Target | What it runs | Output |
+|---|---|---|
+| `make mismatch` | 100 mismatch samples of the threshold bench at tt and ss_cold | `build/mismatch` |
+| `make crossings` | each block's shortest bench at the crossings of process, supply and passives | `build/crossings` |
+| `make trim` | falling and rising thresholds at all eight trim codes, three corners | `build/trim/trim.csv` |
+| `make overdrive` | delay for steps 10 to 200 mV below the threshold, three corners | `build/overdrive/overdrive.csv` |
+| `make records` | the model fitted at three corners, then 14,400 droops a corner through it | `build/records/records.csv` |
+| `make plots` | the datasheet's curves from the three targets above and a wakeup run | `doc/*.png` |
+| `make sequencer-sim`, `make flow` | the sequencer's Icarus benches and its OpenROAD flow | `build/sequencer_sim`, `build/flow` |
+
+`make mismatch` gave 6.73 mV sigma at tt and 7.43 mV at ss_cold, with
+hysteresis from 21.8 to 29.6 mV over all 200 samples, on the schematic of an
+earlier revision whose circuits differ only in the comparator's well-junction
+stand-ins. `make crossings` found every binding figure met. Stretch rows gate
+nothing.
 
 ## Layout
 
@@ -132,8 +164,10 @@ RTL change; CI rebuilds it and compares.
 
 The project needs these tools: `signoff` (the sign-off command), ngspice,
 Magic, netgen and KLayout (for the comparator's DRC, LVS and extraction),
-Yosys with its built-in `read_slang`, Icarus Verilog, GNU make, and Python 3
-with the packages in `requirements.txt` (the `klayout` package draws the
+Yosys with its built-in `read_slang`, Icarus Verilog (`iverilog`, `vvp`),
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and OpenSTA (`sta`),
+GNU make, and Python 3 with the packages in `requirements.txt` (numpy and scipy
+for the model, matplotlib for the plots, the `klayout` package to draw the
 layout). `.ci/run` installs what it can and
 stops if one of the others is missing.
 
@@ -144,6 +178,7 @@ prints, so an OPEN run is not a sign-off.
 
 ## Documents
 
+- `doc/datasheet.rst`: the macro's datasheet, with its curves.
 - `doc/design_review.rst`: the findings of the design review, their fixes and
   the runs that cover them.
 - `doc/design_notes.rst`: where simulation showed the plan or a circuit wrong,
