@@ -2,6 +2,7 @@ Slodrop model bench, analog chain stepped 50 mV below its own falling threshold
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/slodrop_analog.spice
+.include @ROOT@/bench/model/chain.inc
 
 * The first run ramps VCORE down at 0.5 mV/us through a window around the
 * model's threshold, the second steps from 1.80 V to 50 mV below the threshold
@@ -13,19 +14,6 @@ Vaon vaon 0 {vdd}
 Vcore vcore_source 0 pwl(0 {ramp_on*(guess + 0.03) + (1-ramp_on)*1.8} 3u {ramp_on*(guess + 0.03) + (1-ramp_on)*1.8}
 + 3.001u {ramp_on*(guess + 0.0295) + (1-ramp_on)*step_level} 123u {ramp_on*(guess - 0.03) + (1-ramp_on)*step_level})
 Rcore vcore_source vcore 1
-Vpd pd 0 0
-Vref vref_source 0 0.6
-Rref vref_source vref 10k
-
-* trim code 4, ready follows VCORE
-Rtrim2 vaon trim2 1k
-Rtrim1 trim1 0 1k
-Rtrim0 trim0 0 1k
-Rready vcore ready 1k
-
-Xdut vaon vcore 0 vref pd trim0 trim1 trim2 ready seq_rst_n rst_n slodrop_analog
-Cseq seq_rst_n 0 20f
-Crst rst_n 0 200f
 
 .control
 save v(vcore) v(rst_n) v(vaon)

@@ -2,24 +2,12 @@ Slodrop model bench, input noise of the analog chain referred to VCORE
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/slodrop_analog.spice
+.include @ROOT@/bench/model/chain.inc
 
 .param guess=@GUESS@
 Vaon vaon 0 {vdd}
 Vcore vcore_source 0 dc {guess} ac 1
 Rcore vcore_source vcore 1
-Vpd pd 0 0
-Vref vref_source 0 0.6
-Rref vref_source vref 10k
-
-* trim code 4, ready follows VCORE
-Rtrim2 vaon trim2 1k
-Rtrim1 trim1 0 1k
-Rtrim0 trim0 0 1k
-Rready vcore ready 1k
-
-Xdut vaon vcore 0 vref pd trim0 trim1 trim2 ready seq_rst_n rst_n slodrop_analog
-Cseq seq_rst_n 0 20f
-Crst rst_n 0 200f
 
 * replica of the code-4 tap switch. The kit gives a fully-on nfet_g5v0d10v5
 * negative thermal noise, so the model adds 4kT times the replica's
