@@ -34,33 +34,43 @@ let switch_kohm = r_on / 1000
 echo "switch_kohm = $&switch_kohm"
 
 * the healthy branch's last point on the way down
-* meas misplaces crossings on a falling sweep, so count the healthy points
+* meas misplaces crossings on a falling sweep, so take the last healthy point.
+* A lone point of the sweep can still land on the tripped branch well above
+* the fold, and is passed over.
 let half = v(vaon) / 2
 set half = "$&half"
 dc Vcore 1.75 1.50 -0.0005
 let healthy = v(xdut.vlow) lt $half
-let last = mean(healthy) * length(healthy) - 1
+let index = vector(length(healthy))
+let last = vecmax(healthy * index)
 set last = "$&last"
+let fold_found = last lt length(healthy) - 1
+set fold_found = "$&fold_found"
+echo "fold_found = $fold_found"
 let vfold = v(vcore_source)[$last]
 let vfold_mv = vfold * 1000
 echo "fold_vcore_mv = $&vfold_mv"
 
-* 1 mV above it, where the comparator's input is within 0.4 mV of its trip
+* 1 mV above it, within a few mV of the threshold that a slow ramp finds
 let vnoise = vfold + 0.001
 alter Vcore dc = $&vnoise
 op
 let noise_vlow = v(xdut.vlow)
 echo "noise_vlow = $&noise_vlow"
-* no figure from the tripped branch
+* no figure from the tripped branch, or without a fold
 if noise_vlow gt $half
   echo "the noise operating point is on the tripped branch"
 else
-  noise v(xdut.out2) Vcore dec 50 1 10meg
-  * the current plot is the integrated one
-  let switch_uvrms = sqrt($switch_v2) * 1e6
-  let vn_uvrms = sqrt(inoise_total * inoise_total + $switch_v2) * 1e6
-  echo "switch_uvrms = $&switch_uvrms"
-  echo "vn_uvrms = $&vn_uvrms"
+  if $fold_found eq 0
+    echo "the sweep found no fold of the healthy branch"
+  else
+    noise v(xdut.out2) Vcore dec 100 1 10meg
+    * the current plot is the integrated one
+    let switch_uvrms = sqrt($switch_v2) * 1e6
+    let vn_uvrms = sqrt(inoise_total * inoise_total + $switch_v2) * 1e6
+    echo "switch_uvrms = $&switch_uvrms"
+    echo "vn_uvrms = $&vn_uvrms"
+  end
 end
 .endc
 .end

@@ -94,9 +94,13 @@ def fit_divider(time, vcore, vdiv, ratio, step=0.05e-9):
 
 @dataclass
 class Comparator:
-    """rst_n falls `latency` after the integral of max(v_trip - VDIV, 0)**exponent,
-    which leaks back at the same law while VDIV is above v_trip and never goes
-    below zero, reaches `charge`."""
+    """The trip commits when the integral of the overdrive v_fall - VDIV,
+    raised to `exponent` with its sign kept, reaches `charge`, and rst_n
+    falls `latency` after that. The integral leaks back while VDIV is above
+    v_fall and never goes below zero.
+
+    Once committed, OUT2 slews on to the detector even if VDIV recovers, so a
+    droop shorter than the delay can still trip."""
 
     v_fall: float
     v_rise: float
@@ -104,41 +108,56 @@ class Comparator:
     charge: float
     exponent: float
 
-    def trip_time(self, time, vdiv):
-        """First time that rst_n falls, or nan. Works on one waveform, or on
-        rows of waveforms that share the time grid."""
+    def integrate(self, time, vdiv):
+        """(commit, peak): the first time the integral reaches the charge,
+        or nan, and its highest value over the charge. Works on one
+        waveform, or on rows of waveforms that share the time grid."""
         time = np.asarray(time, dtype=float)
         vdiv = np.atleast_2d(np.asarray(vdiv, dtype=float))
         overdrive = self.v_fall - vdiv
         drive = np.sign(overdrive) * np.abs(overdrive) ** self.exponent
         state = np.zeros(vdiv.shape[0])
+        peak = np.zeros(vdiv.shape[0])
         trip = np.full(vdiv.shape[0], np.nan)
         for k in range(1, len(time)):
             step = time[k] - time[k - 1]
             previous = state
             state = np.maximum(state + 0.5 * (drive[:, k] + drive[:, k - 1]) * step, 0.0)
+            peak = np.maximum(peak, state)
             crossed = np.isnan(trip) & (state >= self.charge)
             if crossed.any():
                 share = (self.charge - previous[crossed]) / (state[crossed] - previous[crossed])
                 trip[crossed] = time[k - 1] + share * step
-        trip += self.latency
+        return trip, peak / self.charge
+
+    def trip_time(self, time, vdiv):
+        """First time that rst_n falls, or nan."""
+        commit, _ = self.integrate(time, vdiv)
+        trip = commit + self.latency
         return trip if trip.size > 1 else trip[0]
 
 
-def fit_comparator(v_fall, v_rise, steps, step=0.1e-9):
-    """Fit latency, charge and exponent to step runs.
+def fit_comparator(v_fall, v_rise, steps, pulses, step=0.1e-9):
+    """Fit latency, charge and exponent to step and pulse runs.
 
     steps: a list of (time, vdiv, delay), each delay measured from VDIV
-    crossing v_fall to rst_n falling.
+    crossing v_fall to rst_n falling. pulses: the same for short pulses
+    below v_fall, with delay nan where rst_n did not fall. The shortest
+    pulse that trips sets the charge apart from the latency, which the steps
+    alone cannot tell apart.
     """
     if len(steps) < 3:
-        raise ValueError("need at least three steps to fit three parameters")
-    measured = np.array([delay for _, _, delay in steps])
+        raise ValueError("need at least three steps")
+    if not any(np.isnan(delay) for _, _, delay in pulses) or all(np.isnan(delay) for _, _, delay in pulses):
+        raise ValueError("the pulses must include one that trips and one that does not")
+    runs = steps + pulses
+    measured = np.array([delay for _, _, delay in runs])
+    tripped = ~np.isnan(measured)
 
     # every run on one grid, with time counted from its own crossing
-    relative = np.arange(-5e-9, 2 * measured.max() + 50e-9, step)
+    relative = np.arange(-5e-9, 2 * np.nanmax(measured) + 50e-9, step)
     rows = []
-    for time, vdiv, _ in steps:
+    for time, vdiv, _ in runs:
         crossing = falling_crossing(time, vdiv, v_fall)
         rows.append(np.interp(crossing + relative, time, vdiv))
     rows = np.array(rows)
@@ -146,16 +165,36 @@ def fit_comparator(v_fall, v_rise, steps, step=0.1e-9):
     def error(parameters):
         latency, log_charge, exponent = parameters
         comparator = Comparator(v_fall, v_rise, latency, np.exp(log_charge), exponent)
-        predicted = comparator.trip_time(relative, rows)
-        return np.where(np.isnan(predicted), 10.0, predicted / measured - 1.0)
+        commit, peak = comparator.integrate(relative, rows)
+        missed = 2.0 - peak
+        timing = (commit + latency) / np.where(tripped, measured, 1.0) - 1.0
+        return np.where(tripped, np.where(np.isnan(commit), missed, timing),
+                        np.maximum(peak - 1.0, 0.0))
 
-    start = [0.5 * measured.min(), np.log(0.5 * measured.min() * 0.01), 1.0]
-    bounds = ([0.0, -np.inf, 0.1], [measured.min(), np.inf, 3.0])
+    shortest = np.nanmin(measured)
+    start = [0.2 * shortest, np.log(0.5 * shortest * 0.01), 1.0]
+    bounds = ([0.0, -np.inf, 0.1], [shortest, np.inf, 3.0])
     result = optimize.least_squares(error, start, x_scale=[1e-8, 1.0, 0.3], bounds=bounds)
     if not result.success:
         raise RuntimeError("comparator fit failed: " + result.message)
     latency, log_charge, exponent = result.x
     return Comparator(v_fall, v_rise, latency, np.exp(log_charge), exponent)
+
+
+def fit_error(comparator, runs, step=0.1e-9):
+    """Largest relative error of the fitted trip times, and whether every
+    run's trip or its absence is reproduced."""
+    worst = 0.0
+    agrees = True
+    for time, vdiv, delay in runs:
+        crossing = falling_crossing(time, vdiv, comparator.v_fall)
+        relative = np.arange(-5e-9, 600e-9, step)
+        predicted = comparator.trip_time(relative, np.interp(crossing + relative, time, vdiv))
+        if np.isnan(delay) or np.isnan(predicted):
+            agrees &= bool(np.isnan(delay) == np.isnan(predicted))
+        else:
+            worst = max(worst, abs(predicted / delay - 1.0))
+    return worst, agrees
 
 
 # Waveform crossings

@@ -22,6 +22,20 @@ FIT_OVERDRIVES_MV = [6, 10, 30, 60, 120]
 CHECK_OVERDRIVE = 0.05
 STEP_START = 1.8
 
+# pulses at VDIV for the fit, 37 mV (100 mV at VCORE) below the trip, widths in
+# ns around the shortest that trips; droops of the chain for the check
+PULSE_OVERDRIVE_MV = 37
+PULSE_WIDTHS_NS = [30, 36, 40, 44, 48, 52, 60]
+DROOP_DEPTH = 0.1
+DROOP_WIDTHS_NS = [30, 35, 40, 45, 50, 60]
+
+# A fit worse than this is not a model of these runs. The steps at the ends of
+# the range miss by up to about 6 % once the pulses are fitted too.
+FIT_LIMIT = 0.10
+DIVIDER_FIT_LIMIT = 0.01
+# the noise is taken within this of the chain's threshold
+NOISE_WINDOW = 0.005
+
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa"]
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small"
@@ -31,6 +45,32 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 
 class BenchError(Exception):
     pass
+
+
+def agreement_pct(predicted, simulated):
+    """Model error against the transistors, in percent of the transistors' figure."""
+    if not simulated > 0:
+        raise BenchError("the transistors' delay is %r" % simulated)
+    return abs(predicted - simulated) / simulated * 100
+
+
+def trip_delay(time, vdiv, rst_n, v_fall, half):
+    """(crossing, delay): VDIV or VCORE falling through its level, and rst_n
+    falling through half after it, or nan where rst_n never falls."""
+    crossing = model.falling_crossing(time, vdiv, v_fall)
+    try:
+        return crossing, model.falling_crossing(time, rst_n, half, after=crossing) - crossing
+    except ValueError:
+        return crossing, float("nan")
+
+
+def shortest(widths, delays):
+    """The shortest width that tripped, where every longer one tripped too."""
+    tripped = [not np.isnan(delay) for delay in delays]
+    if not any(tripped) or all(tripped) or sorted(tripped) != tripped:
+        raise BenchError("the droops do not bracket the shortest that trips: %s"
+                         % dict(zip(widths, tripped)))
+    return widths[tripped.index(True)]
 
 
 def run_deck(name, folder, substitutions):
@@ -104,18 +144,33 @@ def main():
     run_deck("divider_step", folder, fields)
     time, vcore, vdiv, _ = waveform(folder / "divider_step", ["v(vcore)", "v(xdut.vdiv)", "v(rst_n)"])
     divider = model.fit_divider(time, vcore, vdiv, ratio)
+    grid, vcore_grid = model.uniform_grid(time, vcore, 0.05e-9)
+    _, vdiv_grid = model.uniform_grid(time, vdiv, 0.05e-9)
+    divider_error = np.sqrt(np.mean((divider.response(grid, vcore_grid) - vdiv_grid) ** 2)) / np.ptp(vdiv_grid)
+    if divider_error > DIVIDER_FIT_LIMIT:
+        raise BenchError("the divider fit is off by %.2f %% rms of the step" % (divider_error * 100))
 
-    # comparator trip levels and steps
-    log = run_deck("comparator", folder, dict(fields, VDIV_HEALTHY=ratio * STEP_START,
-                                              OVERDRIVES=" ".join(map(str, FIT_OVERDRIVES_MV))))
+    # comparator trip levels, steps and pulses
+    log = run_deck("comparator", folder, dict(
+        fields, VDIV_HEALTHY=ratio * STEP_START, OVERDRIVES=" ".join(map(str, FIT_OVERDRIVES_MV)),
+        PULSE_OVERDRIVE=PULSE_OVERDRIVE_MV, PULSE_WIDTHS=" ".join(map(str, PULSE_WIDTHS_NS))))
     trip = figures(log, ["vdiv_fall_mv", "vdiv_rise_mv"])
     v_fall, v_rise = trip["vdiv_fall_mv"] / 1000, trip["vdiv_rise_mv"] / 1000
-    steps = []
-    for overdrive in FIT_OVERDRIVES_MV:
-        time, vdiv, rst_n = waveform(folder / ("step_%d" % overdrive), ["v(vdiv)", "v(rst_n)"])
-        crossing = model.falling_crossing(time, vdiv, v_fall)
-        steps.append((time, vdiv, model.falling_crossing(time, rst_n, half, after=crossing) - crossing))
-    comparator = model.fit_comparator(v_fall, v_rise, steps)
+    runs = {}
+    for name in ["step_%d" % overdrive for overdrive in FIT_OVERDRIVES_MV] + \
+            ["pulse_%d" % width for width in PULSE_WIDTHS_NS]:
+        time, vdiv, rst_n = waveform(folder / name, ["v(vdiv)", "v(rst_n)"])
+        runs[name] = (time, vdiv, trip_delay(time, vdiv, rst_n, v_fall, half)[1])
+    steps = [run for name, run in runs.items() if name.startswith("step")]
+    pulses = [run for name, run in runs.items() if name.startswith("pulse")]
+    if any(np.isnan(delay) for _, _, delay in steps):
+        raise BenchError("a step did not trip the comparator")
+    shortest(PULSE_WIDTHS_NS, [delay for _, _, delay in pulses])
+    comparator = model.fit_comparator(v_fall, v_rise, steps, pulses)
+    fit_error, fit_agrees = model.fit_error(comparator, steps + pulses)
+    if fit_error > FIT_LIMIT or not fit_agrees:
+        raise BenchError("the comparator fit is off by %.1f %%, or trips where the runs did not"
+                         % (fit_error * 100))
 
     # the model's thresholds and its 50 mV delay
     vth_fall = model.thresholds(ratios, v_fall)
@@ -123,24 +178,39 @@ def main():
     vth = vth_fall[model.UNTRIMMED_CODE]
     delay = model.step_delay(divider, comparator, vth, CHECK_OVERDRIVE, STEP_START)
 
-    # transistors: the chain's own threshold and its 50 mV step
-    log = run_deck("chain", folder, dict(fields, GUESS="%.5f" % vth))
+    # transistors: the chain's own threshold, its 50 mV step and short droops
+    log = run_deck("chain", folder, dict(fields, GUESS="%.5f" % vth,
+                                         DROOP_WIDTHS=" ".join(map(str, DROOP_WIDTHS_NS))))
     chain_vth = figures(log, ["chain_vth_fall_mv"])["chain_vth_fall_mv"] / 1000
     time, vcore, rst_n = waveform(folder / "chain_step", ["v(vcore)", "v(rst_n)"])
-    crossing = model.falling_crossing(time, vcore, chain_vth, after=2.9e-6)
+    crossing = model.falling_crossing(time, vcore, chain_vth, after=3.9e-6)
     chain_delay = model.falling_crossing(time, rst_n, half, after=crossing) - crossing
+    chain_droops, model_droops = [], []
+    for width in DROOP_WIDTHS_NS:
+        time, vcore, rst_n = waveform(folder / ("droop_%d" % width), ["v(vcore)", "v(rst_n)"])
+        chain_droops.append(trip_delay(time, vcore, rst_n, chain_vth, half)[1])
+        grid, vcore_grid = model.uniform_grid(time, vcore, 0.05e-9)
+        model_droops.append(comparator.trip_time(grid, divider.response(grid, vcore_grid)))
+    chain_shortest = shortest(DROOP_WIDTHS_NS, chain_droops)
+    model_tripped = [not np.isnan(trip) for trip in model_droops]
+    model_shortest = DROOP_WIDTHS_NS[model_tripped.index(True)] if any(model_tripped) else float("nan")
 
     # input noise at the chain's threshold
     log = run_deck("noise", folder, dict(fields, GUESS="%.5f" % chain_vth))
-    operating = figures(log, ["switch_ohm", "kelvin", "ratio", "noise_vcore_mv", "noise_vlow"])
+    operating = figures(log, ["switch_ohm", "kelvin", "ratio", "noise_vcore_mv", "noise_vlow", "fold_found"])
+    if operating["fold_found"] != 1:
+        raise BenchError("the noise sweep found no fold of the healthy branch")
     if operating["noise_vlow"] > half:
         raise BenchError("the noise operating point is on the tripped branch")
+    if abs(operating["noise_vcore_mv"] / 1000 - chain_vth) > NOISE_WINDOW:
+        raise BenchError("the noise operating point, %.1f mV, is not at the threshold"
+                         % operating["noise_vcore_mv"])
     frequency, density = waveform(folder / "input_noise", ["inoise_spectrum"])
     chain_noise = model.integrated_noise(frequency, density)
     tap_switch = model.switch_noise(operating["switch_ohm"], operating["kelvin"], operating["ratio"])
     noise = float(np.hypot(chain_noise, tap_switch))
 
-    error_pct = abs(delay - chain_delay) / chain_delay * 100
+    error_pct = agreement_pct(delay, chain_delay)
     results = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "ratios": ratios.tolist(),
@@ -150,6 +220,10 @@ def main():
         "comparator": vars(comparator),
         "fit_steps": [{"overdrive_mv": overdrive, "delay_ns": step[2] * 1e9}
                       for overdrive, step in zip(FIT_OVERDRIVES_MV, steps)],
+        "fit_error_pct": fit_error * 100,
+        "divider_fit_error_pct": divider_error * 100,
+        "chain_shortest_droop_ns": chain_shortest,
+        "model_shortest_droop_ns": model_shortest,
         "delay_ns": delay * 1e9,
         "chain_vth_fall_mv": chain_vth * 1000,
         "chain_delay_ns": chain_delay * 1e9,
@@ -169,6 +243,11 @@ def main():
     print("delay_ns = %.2f" % (delay * 1e9))
     print("chain_delay_ns = %.2f" % (chain_delay * 1e9))
     print("delay_error_pct = %.2f" % error_pct)
+    print("chain_shortest_droop_ns = %d" % chain_shortest)
+    if np.isnan(model_shortest):
+        print("the model trips on none of the droops")
+    else:
+        print("model_shortest_droop_ns = %d" % model_shortest)
     print("vn_uvrms = %.1f" % (noise * 1e6))
 
 

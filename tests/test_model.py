@@ -123,21 +123,64 @@ def test_comparator_state_leaks_back_on_a_short_pulse():
     assert trip == pytest.approx(60e-9 + 50e-9, abs=0.3e-9)
 
 
-def test_comparator_fit_recovers_a_known_comparator():
-    known = model.Comparator(0.6, 0.61, 3e-9, 1.5e-8, 0.45)
-    steps = []
+def pulse_input(overdrive, width, v_fall=0.6, start=0.66, step=0.1e-9, length=400e-9):
+    time = np.arange(-10e-9, length, step)
+    return time, np.where((time >= 0) & (time < width), v_fall - overdrive, start)
+
+
+def known_runs(known):
+    runs = []
     for overdrive in [0.006, 0.01, 0.03, 0.06, 0.12]:
         time, vdiv = step_input(overdrive, length=600e-9)
-        steps.append((time, vdiv, known.trip_time(time, vdiv) - model.falling_crossing(time, vdiv, 0.6)))
-    fitted = model.fit_comparator(0.6, 0.61, steps)
+        runs.append((time, vdiv, known.trip_time(time, vdiv) - model.falling_crossing(time, vdiv, 0.6)))
+    pulses = []
+    for width in [20e-9, 30e-9, 40e-9, 50e-9, 60e-9]:
+        time, vdiv = pulse_input(0.037, width, length=600e-9)
+        pulses.append((time, vdiv, known.trip_time(time, vdiv) - model.falling_crossing(time, vdiv, 0.6)))
+    return runs, pulses
+
+
+def test_a_committed_trip_falls_after_a_short_pulse_has_ended():
+    comparator = model.Comparator(0.6, 0.61, 20e-9, 1e-9, 1.0)
+    # 50 ns of 20 mV fills the charge, and rst_n falls 20 ns later
+    time, vdiv = pulse_input(0.02, 55e-9)
+    assert comparator.trip_time(time, vdiv) == pytest.approx(70e-9, abs=0.3e-9)
+    time, vdiv = pulse_input(0.02, 45e-9)
+    assert np.isnan(comparator.trip_time(time, vdiv))
+
+
+def test_comparator_fit_recovers_a_known_comparator():
+    known = model.Comparator(0.6, 0.61, 12e-9, 1.0e-8, 0.5)
+    steps, pulses = known_runs(known)
+    assert any(np.isnan(delay) for _, _, delay in pulses)
+    fitted = model.fit_comparator(0.6, 0.61, steps, pulses)
     time, vdiv = step_input(0.0185, length=600e-9)
     assert fitted.trip_time(time, vdiv) == pytest.approx(known.trip_time(time, vdiv), rel=0.01)
-    assert fitted.exponent == pytest.approx(0.45, rel=0.05)
+    assert fitted.latency == pytest.approx(12e-9, rel=0.1)
+    assert fitted.exponent == pytest.approx(0.5, rel=0.05)
+    worst, agrees = model.fit_error(fitted, steps + pulses)
+    assert worst < 0.01 and agrees
 
 
-def test_comparator_fit_needs_three_steps():
+def test_fit_error_flags_a_wrong_comparator():
+    known = model.Comparator(0.6, 0.61, 12e-9, 1.0e-8, 0.5)
+    steps, pulses = known_runs(known)
+    slow = model.Comparator(0.6, 0.61, 12e-9, 2.0e-8, 0.5)
+    worst, agrees = model.fit_error(slow, steps + pulses)
+    assert worst > 0.5 and not agrees
+    eager = model.Comparator(0.6, 0.61, 12e-9, 0.7e-8, 0.5)
+    assert not model.fit_error(eager, pulses)[1]
+
+
+def test_comparator_fit_needs_three_steps_and_bracketing_pulses():
+    known = model.Comparator(0.6, 0.61, 12e-9, 1.0e-8, 0.5)
+    steps, pulses = known_runs(known)
     with pytest.raises(ValueError):
-        model.fit_comparator(0.6, 0.61, [step_input(0.01) + (1e-7,)] * 2)
+        model.fit_comparator(0.6, 0.61, steps[:2], pulses)
+    with pytest.raises(ValueError):
+        model.fit_comparator(0.6, 0.61, steps, [run for run in pulses if not np.isnan(run[2])])
+    with pytest.raises(ValueError):
+        model.fit_comparator(0.6, 0.61, steps, [run for run in pulses if np.isnan(run[2])])
 
 
 # delay against overdrive
@@ -191,10 +234,13 @@ def test_switch_noise_is_four_k_t_r_over_the_band_referred_to_vcore():
 
 # droop records
 
-def test_band_limited_noise_has_the_asked_rms():
+def test_band_limited_noise_has_the_asked_rms_and_bandwidth():
     rng = np.random.default_rng(1)
     noise = model.band_limited_noise(rng, (50, 20000), 0.5e-9, 1e-3)
     assert np.std(noise) == pytest.approx(1e-3, rel=0.05)
+    # a first-order low-pass with 10 MHz of noise bandwidth has its corner at 6.37 MHz
+    lag_one = np.mean(noise[:, 1:] * noise[:, :-1]) / np.mean(noise * noise)
+    assert lag_one == pytest.approx(np.exp(-2 * np.pi * 6.366e6 * 0.5e-9), abs=0.002)
 
 
 def test_droop_record_trips_below_and_not_above_without_noise():
@@ -208,7 +254,43 @@ def test_droop_record_trips_below_and_not_above_without_noise():
     assert detected.tolist() == [[0, 4], [0, 0]]
 
 
-# the bench's readers
+def test_droop_record_counts_a_late_trip_as_a_trip_but_not_as_detected():
+    divider = model.Divider(0.37, 1e-6, 1e-6, 1e-10)
+    # 7.4 mV at VDIV fills 1 nVs in 135 ns, later than the 100 ns window
+    comparator = model.Comparator(0.6, 0.61, 5e-9, 1e-9, 1.0)
+    trips, detected = model.droop_record(divider, comparator, 0.6 / 0.37, [-0.02], [300e-9],
+                                         count=3, noise_rms=0.0, seed=1)
+    assert trips.tolist() == [[3]]
+    assert detected.tolist() == [[0]]
+
+
+# the bench's figures and readers
+
+def test_agreement_is_relative_to_the_transistors():
+    assert model_bench.agreement_pct(80.0, 100.0) == pytest.approx(20.0)
+    assert model_bench.agreement_pct(100.0, 80.0) == pytest.approx(25.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement_pct(80.0, 0.0)
+
+
+def test_shortest_width_needs_a_clean_bracket():
+    nan = float("nan")
+    assert model_bench.shortest([30, 40, 50], [nan, 60e-9, 58e-9]) == 40
+    for delays in ([nan, nan, nan], [60e-9, 59e-9, 58e-9], [nan, 60e-9, nan]):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.shortest([30, 40, 50], delays)
+
+
+def test_trip_delay_is_from_the_input_crossing_to_the_output_fall():
+    time = np.arange(0, 100e-9, 1e-9)
+    vdiv = np.where(time < 10e-9, 0.65, 0.55)
+    rst_n = np.where(time < 60e-9, 3.3, 0.0)
+    crossing, delay = model_bench.trip_delay(time, vdiv, rst_n, 0.6, 1.65)
+    assert crossing == pytest.approx(9.5e-9)
+    assert delay == pytest.approx(50e-9)
+    _, never = model_bench.trip_delay(time, vdiv, np.full_like(time, 3.3), 0.6, 1.65)
+    assert np.isnan(never)
+
 
 def test_figures_reads_each_name_once():
     log = "ratio_code0 = 0.38\nsomething else\nratio_code1 = 0.37\n"

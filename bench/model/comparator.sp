@@ -5,6 +5,8 @@ Slodrop model bench, comparator, second stage and output block stepped at VDIV
 .param vdiv_healthy=@VDIV_HEALTHY@
 .param step_level=0.55
 .param ramp_on=1
+.param pulse_depth=0
+.param pulse_width=40n
 
 Vaon vaon 0 {vdd}
 Vcore vcore 0 {vcore}
@@ -17,7 +19,9 @@ Rref vref_source vref 10k
 Vdiv vdiv_source 0 pwl(0 {ramp_on*0.63 + (1-ramp_on)*vdiv_healthy} 2.5u {ramp_on*0.63 + (1-ramp_on)*vdiv_healthy}
 + 2.501u {ramp_on*0.63 + (1-ramp_on)*step_level} 278u {ramp_on*0.575 + (1-ramp_on)*step_level}
 + 283u {ramp_on*0.575 + (1-ramp_on)*step_level} 558u {ramp_on*0.63 + (1-ramp_on)*step_level})
-Rtap vdiv_source tap 100
+Vpulse vdiv_source vdiv_pulse pwl(0 0 2.5u 0 2.501u {pulse_depth} {2.501u + pulse_width} {pulse_depth}
++ {2.502u + pulse_width} 0)
+Rtap vdiv_pulse tap 100
 Ctap tap 0 1.7p
 Rswitch tap vdiv 3k
 
@@ -69,6 +73,20 @@ foreach overdrive @OVERDRIVES@
   reset
   tran 0.5n 3.2u
   wrdata step_$overdrive v(vdiv) v(rst_n)
+end
+
+* pulses from the healthy level, @PULSE_OVERDRIVE@ mV below the trip, width in ns
+let depth = @VDIV_HEALTHY@ - $vdiv_fall + @PULSE_OVERDRIVE@ / 1000
+set depth = "$&depth"
+alterparam step_level = @VDIV_HEALTHY@
+alterparam pulse_depth = $depth
+foreach width @PULSE_WIDTHS@
+  let seconds = $width * 1e-9
+  set seconds = "$&seconds"
+  alterparam pulse_width = $seconds
+  reset
+  tran 0.5n 3.0u
+  wrdata pulse_$width v(vdiv) v(rst_n)
 end
 .endc
 .end

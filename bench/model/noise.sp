@@ -36,14 +36,20 @@ echo "kelvin = $&kelvin"
 echo "ratio = $&ratio"
 
 * the healthy branch's last point, from well above the threshold
+* meas misplaces crossings on a falling sweep, so take the last healthy point.
+* A lone point of the sweep can still land on the tripped branch well above
+* the fold, and is passed over.
 let half = v(vaon) / 2
 set half = "$&half"
 let sweep_stop = @GUESS@ - 0.015
 dc Vcore 1.75 $&sweep_stop -0.0005
-* meas misplaces crossings on a falling sweep, so count the healthy points
 let healthy = v(xdut.vlow) lt $half
-let last = mean(healthy) * length(healthy) - 1
+let index = vector(length(healthy))
+let last = vecmax(healthy * index)
 set last = "$&last"
+let fold_found = last lt length(healthy) - 1
+set fold_found = "$&fold_found"
+echo "fold_found = $fold_found"
 let vfold = v(vcore_source)[$last]
 let vfold_mv = vfold * 1000
 echo "fold_vcore_mv = $&vfold_mv"
@@ -51,7 +57,7 @@ let vnoise = vfold + 0.001
 let vnoise_mv = vnoise * 1000
 echo "noise_vcore_mv = $&vnoise_mv"
 
-* 1 mV above it, where the comparator's input is within 0.4 mV of its trip
+* 1 mV above it, within a few mV of the threshold that a slow ramp finds
 alter Vcore dc = $&vnoise
 op
 let noise_vlow = v(xdut.vlow)
@@ -61,7 +67,7 @@ echo "noise_out2 = $&noise_out2"
 
 set wr_singlescale
 set wr_vecnames
-noise v(xdut.out2) Vcore dec 50 1 10meg
+noise v(xdut.out2) Vcore dec 100 1 10meg
 setplot previous
 wrdata input_noise inoise_spectrum
 .endc
