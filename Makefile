@@ -159,7 +159,8 @@ WAKEUP_WAVE := build/wakeup_tt/spec/wakeup/tt/wakeup_wave.txt
 
 .PHONY: plots
 
-$(WAKEUP_WAVE):
+$(WAKEUP_WAVE): bench/wakeup.sp bench/macro_fixture.inc $(wildcard spice/*.spice) $(COMPARATOR_GDS) $(SEQUENCER_SPICE)
+	rm -rf build/wakeup_tt
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt --samples 0 -j 1 --out build/wakeup_tt
 
 plots: $(WAKEUP_WAVE)

@@ -1,9 +1,6 @@
 `timescale 1ns / 1ps
 
-// Reset test of the wake-up sequencer from unknown flops.
-// Each case starts a sequencer of its own with every flop and input unknown,
-// asserts rst_n with the clock in one state, and counts the checks at which
-// ready is not a known 0. After the release, ready must stay known.
+// Reset test of the wake-up sequencer from unknown flops
 
 module sequencer_reset_case #(
     parameter int ClockMode = 0

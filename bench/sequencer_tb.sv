@@ -1,10 +1,6 @@
 `timescale 1ns / 1ps
 
-// Self-checking bench of the wake-up sequencer against a cycle-level model.
-// The model counts rising edges since rst_n was released, two for the
-// synchroniser and twelve for the count, and expects ready from then until
-// the next reset. Resets land at every count value, with random lengths and
-// clock pauses, and ready is compared with the model twice in every clock.
+// Self-checking testbench of the wake-up sequencer against a cycle-level model
 
 module sequencer_tb;
 

@@ -19,11 +19,11 @@ Using the macro
 
 Connect VAON, VCORE and VSS, feed VREF from a 0.600 V reference (a gate load)
 and CLK from a 10 MHz clock on VCORE, and tie TRIM[2:0] to a static code. Code 4
-is untrimmed, and each code moves the threshold by 14 to 15.5 mV, up with the
-code. ``RST_N`` is meant to drive the core's reset directly. It is low while
+is untrimmed, and each code moves the threshold by 13.8 to 15.5 mV, up with
+the code. ``RST_N`` is meant to drive the core's reset directly. It is low while
 PD is high, from VCORE falling through the threshold until it climbs back
-through the rising threshold, and for 12 clocks of the sequencer after each
-start.
+through the rising threshold, and for 14 clocks of the sequencer after each
+start (two to synchronise its reset, twelve counted).
 
 When PD rises, the divider, bias and comparator draw only leakage and
 ``RST_N`` is held low. When PD falls, ``RST_N`` stays low while the bias
@@ -98,9 +98,10 @@ Pins
 Operating conditions
 --------------------
 
-Every figure below is taken at three corners of process, supply and
+The figures below are taken at three corners of process, supply and
 temperature, with the kit's resistor and capacitor corners moving with the
-process.
+process. Active power is judged at tt alone, the power-down current at
+ff_hot alone and the threshold sigma at tt, as their rows ask.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +139,8 @@ block simulations at the same corner.
 
 The runs are named as follows. *Sign-off* is ``signoff run
 signoff/slodrop.toml``, which CI repeats on every landing. *Noise* is
-``signoff sim signoff/slodrop.toml noise`` (``build/noise_tt`` and
-``build/noise_corners``), run after the noise bench's operating point was
+``signoff sim signoff/slodrop.toml noise`` at the three corners
+(``build/noise_corners``), run after the noise bench's operating point was
 mended. *Trim*, *overdrive*, *records* and *mismatch* are the make targets of
 those names (``build/trim``, ``build/overdrive``, ``build/records``,
 ``build/mismatch``), which run outside CI.
@@ -167,7 +168,7 @@ those names (``build/trim``, ``build/overdrive``, ``build/records``,
      - code 4
      - 1621.8 mV
      - 1623.0 mV
-     - 1629.7 mV
+     - 1629.8 mV
      - 1600 to 1640 mV (own row)
      - model
      - sign-off
@@ -186,7 +187,7 @@ those names (``build/trim``, ``build/overdrive``, ``build/records``,
      - 7.43 mV (ss_cold)
      -
      - schematic
-     - mismatch, at an earlier revision whose circuits differ only in the comparator's well-junction stand-ins, which the drawn core replaced
+     - mismatch, at an earlier revision whose circuits differ only in the comparator's well-junction stand-ins and wire loads, which the drawn core replaced
    * - Hysteresis
      - code 4
      - 23.4 mV
@@ -213,25 +214,25 @@ those names (``build/trim``, ``build/overdrive``, ``build/records``,
      - sign-off
    * - Detection delay
      - as above
-     - 73.9 ns
-     - 80.6 ns
-     - 92.8 ns
+     - 74.2 ns
+     - 80.1 ns
+     - 92.0 ns
      - within 15 % of the transistors
      - model
      - sign-off
    * - Model against transistors
      - delay at 50 mV
-     - 0.55 %
-     - 0.79 %
-     - 1.74 %
+     - 1.29 %
+     - 1.29 %
+     - 1.38 %
      - at most 15 %
      - model
      - sign-off
    * - Input noise to 10 MHz
      - referred to VCORE, at the threshold, estimate from ``.noise``
-     - 478 uV
-     - 485 uV
-     - 530 uV
+     - 472.3 uV
+     - 479.9 uV
+     - 526.7 uV
      - at most 500 uV (stretch)
      - extracted
      - noise
@@ -312,7 +313,7 @@ Threshold against trim code
 The taps are equally spaced in resistance, so the threshold follows
 110/(114 - code) of its code-4 value. The figures are from the analog chain
 with the comparator extracted (*trim*), and the model's falling thresholds
-(crosses in the plot) agree with them within 0.05 mV at every code and corner.
+(crosses in the plot) agree with them within 0.1 mV at every code and corner.
 
 .. list-table::
    :header-rows: 1
@@ -361,8 +362,9 @@ Delay against overdrive
 -----------------------
 
 The delay is measured from VCORE crossing the falling threshold to ``RST_N``
-at half VAON, for a 1 ns step from 1.80 V. Below about 20 mV of overdrive it
-grows past 100 ns, and a droop that shallow is caught only if it lasts.
+at half VAON, for a 1 ns step from 1.80 V. It passes 100 ns between 20 and
+50 mV of overdrive (about 32 mV at tt by the model, 43 mV at ss_cold and 25 mV
+at ff_hot), and a droop that shallow is caught only if it lasts.
 
 .. list-table::
    :header-rows: 1
@@ -372,25 +374,25 @@ grows past 100 ns, and a droop that shallow is caught only if it lasts.
      - ss_cold transistors / model
      - ff_hot transistors / model
    * - 10 mV
-     - 178.7 / 178.9 ns
-     - 214.3 / 213.0 ns
-     - 165.1 / 159.2 ns
+     - 178.7 / 193.1 ns
+     - 214.3 / 234.0 ns
+     - 165.1 / 161.3 ns
    * - 20 mV
-     - 124.3 / 123.8 ns
-     - 146.5 / 146.3 ns
-     - 112.4 / 109.4 ns
+     - 124.3 / 127.3 ns
+     - 146.5 / 151.4 ns
+     - 112.4 / 110.1 ns
    * - 50 mV
-     - 81.2 / 80.6 ns
-     - 93.3 / 92.8 ns
-     - 75.2 / 73.9 ns
+     - 81.2 / 80.1 ns
+     - 93.3 / 92.0 ns
+     - 75.2 / 74.2 ns
    * - 100 mV
-     - 59.7 / 59.3 ns
-     - 67.3 / 66.7 ns
-     - 57.6 / 57.3 ns
+     - 59.7 / 58.9 ns
+     - 67.3 / 66.1 ns
+     - 57.6 / 57.5 ns
    * - 200 mV
-     - 43.9 / 44.0 ns
-     - 48.4 / 48.2 ns
-     - 45.6 / 45.7 ns
+     - 43.9 / 44.8 ns
+     - 48.4 / 49.3 ns
+     - 45.6 / 46.0 ns
 
 The transistor figures are from *overdrive*, and the model's from the fits
 of *records* at the same corners.
@@ -413,18 +415,23 @@ extracted.
   compensation's zero and pole, and the tap switch into the comparator's input)
   to a 100 mV VCORE step in the analog chain, small enough to leave the
   comparator healthy.
-- The comparator chain is fitted to steps at VDIV of 6, 10, 30, 60 and 120 mV
-  below its trip level. ``RST_N`` falls a fixed latency after the integral of
-  the overdrive raised to a power reaches a charge. The fitted power is 0.43 to
-  0.46, so the delay falls more slowly than the inverse of the overdrive. The
-  fit stands for the chain's lags in series and describes no single stage.
+- The comparator chain commits to a trip when the integral of its overdrive,
+  raised to a power, reaches a charge, and ``RST_N`` falls a fixed latency
+  later. The integral leaks back while VDIV is above the trip level. Once
+  committed, ``OUT2`` slews on to the detector even if VDIV recovers, which is
+  why a droop shorter than the delay can still trip. The three parameters are
+  fitted to steps at VDIV of 6, 10, 30, 60 and 120 mV below the trip level and
+  to pulses 37 mV below it, 30 to 60 ns wide. The pulses set the charge apart
+  from the latency, which the steps alone cannot tell apart.
 - The input noise is integrated from a ``.noise`` run of the analog chain at
   its threshold, with the tap switch's thermal noise added because the kit's
-  thick-oxide switch gives none in ``.noise``.
+  thick-oxide switch gives a small negative thermal noise in ``.noise``.
 
 A 50 mV step at VCORE is 18.5 mV at VDIV, between the fitted steps, so the
 model's 50 mV delay is a prediction that no fit has seen. The bench then runs
 that step on the transistors and prints the error (``model.delay_error_pct``).
+It also runs droops of the chain 100 mV below its threshold, 30 to 60 ns wide,
+and prints the shortest that trips on the transistors and in the model.
 
 .. list-table::
    :header-rows: 1
@@ -440,7 +447,7 @@ that step on the transistors and prints the error (``model.delay_error_pct``).
    * - Falling trip level at VDIV
      - 600.9 mV
      - 600.5 mV
-     - 603.3 mV
+     - 603.4 mV
    * - Rising trip level at VDIV
      - 611.4 mV
      - 609.1 mV
@@ -450,17 +457,27 @@ that step on the transistors and prints the error (``model.delay_error_pct``).
      - 0.97 us, 0.987
      - 0.55 us, 0.975
    * - Comparator latency, power
-     - 0 ns, 0.43
-     - 0 ns, 0.46
-     - 13.8 ns, 0.44
+     - 12.8 ns, 0.53
+     - 16.2 ns, 0.59
+     - 15.3 ns, 0.46
+   * - Worst fitted step or pulse
+     - 6.1 %
+     - 9.0 %
+     - 3.0 %
+   * - Shortest droop that trips, transistors / model
+     - 40 / 45 ns
+     - 45 / 50 ns
+     - 40 / 40 ns
    * - Input noise, model (``.noise``)
      - 475 uV
      - 466 uV
-     - 522 uV
+     - 523 uV
 
-The model's noise is lower than the noise bench's by 2 to 3 %, because
-ngspice integrates 50 points a decade and the model integrates each interval
-as a power law.
+The fitted steps miss most at the ends of the range, where the model is 6 to
+9 % slow at 6 mV of VDIV overdrive (16 mV at VCORE). The model's noise is 0.7
+to 1.2 % lower than the noise bench's. Both integrate the same ``.noise`` run
+at 100 points a decade, the bench through ngspice's ``inoise_total`` and the
+model as a power law between each pair of points of ``inoise_spectrum``.
 
 Droop records
 -------------
@@ -577,12 +594,14 @@ and gate nothing:
   the stacks carry at 50 mV of overdrive, and more current would cost power
   that the 50 uW row does not leave (see the design notes).
 - Input noise at most 500 uV. It is met at tt and ss_cold and missed at ff_hot
-  (530 uV).
+  (526.7 uV).
 
 The extraction leaves out about three quarters of the comparator's
 well-junction capacitance, which Magic does not extract. With it added at
 zero bias, an upper bound, the delay at ss_cold is 96.6 ns, still within the
-100 ns row. The other four analog blocks are simulated as schematics.
+100 ns row (ngspice decks copied from the delay bench with fixed capacitors
+added, described in the design notes, section "Drawn comparator core", and not
+committed). The other four analog blocks are simulated as schematics.
 
 The plots are written by ``scripts/plot_datasheet.py`` from the runs named
 above, and the layout picture by ``layout/plot_layout.py``.

@@ -638,19 +638,26 @@ as soon as that branch exists, at the rising threshold. At tt the point was
 1646.9 mV, with VLOW high and the hysteresis current on, so the bench measured
 the comparator balanced against its rising trip rather than its falling one.
 With ``itl1`` and ``itl2`` at 500 the sweep stays on the healthy branch down to
-1624.0 mV, 1 mV from the ramp's 1623.0 mV. The bench now takes the last healthy
-point of the sweep and runs ``.noise`` 1 mV above it, where the comparator's
-input is within 0.4 mV of its trip. ``meas`` placed the VLOW crossing of this
-falling sweep at 1645.7 mV, where the printed sweep shows it between 1624.2 and
+1623.5 mV at tt, 0.5 mV from the ramp's 1623.0 mV (``build/noise_corners``).
+The bench now runs ``.noise`` 1 mV above the last healthy point of the sweep,
+1.5 mV above the ramp's threshold, or 0.6 mV at the comparator's input. ``meas`` placed the VLOW crossing of this falling
+sweep at 1645.7 mV, where the printed sweep shows it between 1624.2 and
 1624.0 mV, so the deck counts the healthy points instead.
+
+Counting them was not enough: in a later run one lone point of the sweep, at
+1.640 V, landed on the tripped branch with the points after it healthy again,
+which threw the count off. The deck now takes the highest index that is healthy
+(``vecmax(healthy*index)``), prints whether a fold was found at all, and gives
+no figure when the noise point is tripped or the sweep has no fold. The model
+bench's noise deck does the same.
 
 The integration changed as well. At 20 points a decade ngspice's
 ``inoise_total`` read 510.6 uV for the chain alone at tt, and at 200 points
 479.7 uV, against 476.4 uV from the model's power-law integration of the same
-200-point spectrum. The bench now runs 50 points a decade. The stretch figure
-went from 513.9, 506.2 and 563.5 uV to 484.7, 478.3 and 529.7 uV at tt,
-ss_cold and ff_hot (``signoff sim`` of the noise bench, ``build/noise_tt`` and
-``build/noise_corners``). ff_hot still misses the 500 uV stretch row.
+200-point spectrum. The bench now runs 100 points a decade. The stretch figure
+went from 513.9, 506.2 and 563.5 uV to 479.9, 472.3 and 526.7 uV at tt,
+ss_cold and ff_hot (``signoff sim`` of the noise bench, ``build/noise_corners``).
+ff_hot still misses the 500 uV stretch row.
 
 Model fit on quantised trip times
 ---------------------------------
@@ -659,5 +666,26 @@ The first comparator fit returned its starting values. The model's trip time
 was the first grid point past the charge, so the least-squares solver's small
 steps in the parameters changed no delay and it saw a flat error. The trip time
 is now interpolated within the grid step where the integral crosses the
-charge. The fit now reproduces its five step runs within 1.0 % at tt, 1.8 %
-at ss_cold and 0.6 % at ff_hot (``make records``, ``build/records/model``).
+charge. The fit then reproduced its five step runs within 1.0 % at tt, 1.8 %
+at ss_cold and 0.6 % at ff_hot (``make records``, ``build/records/model``, at
+the time). Since the pulses joined the fit (next note), its worst step or
+pulse misses by 6.1 %, 9.0 % and 3.0 % at tt, ss_cold and ff_hot, at the
+smallest step, and the bench fails a fit worse than 15 %.
+
+Model missed short deep droops
+------------------------------
+
+The comparator's parameters were fitted to steps alone, and steps cannot tell
+the charge that commits a trip from the latency after it: a longer latency
+with a smaller charge gives the same step delays. The fit put the latency at
+zero. A study droop of the analog chain 100 mV below its threshold tripped the
+transistors from 40 ns wide at tt, where the model needed 60 ns, so the model
+would count real trips as missed in the droop records. The fix is pulses in
+the fit: seven pulses at VDIV 37 mV below the trip level, 30 to 60 ns wide,
+whose trip or not and whose delay depend on the charge alone. The latency is
+now 12.8, 16.2 and 15.3 ns at tt, ss_cold and ff_hot, and the model bench runs
+droops of the chain 100 mV deep, 30 to 60 ns wide, and prints the shortest
+that trips: 40 / 45 ns at tt, 45 / 50 ns at ss_cold and 40 / 40 ns at ff_hot,
+transistors / model (``make records``, ``build/records/model``). The cost is
+at the smallest overdrive, where the model is 8 to 9 % slow at 10 mV at tt and
+ss_cold, and errs on the late side.

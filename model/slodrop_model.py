@@ -1,11 +1,4 @@
-"""Behavioural model of the Slodrop brown-out detector.
-
-The divider scales VCORE by its tap ratio, with a compensated first-order
-step response. The comparator chain trips when its input has been below the
-trip level long enough: we integrate the overdrive raised to a power, and
-rst_n falls a fixed latency after the integral reaches a charge. All values
-are in volts and seconds.
-"""
+"""Behavioural model of the Slodrop brown-out detector, in volts and seconds."""
 
 from dataclasses import dataclass
 

@@ -19,6 +19,7 @@ import slodrop_model as model  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red"}
 SIZE = (6.4, 3.6)
+OVERDRIVES_MV = [10.0, 20.0, 50.0, 100.0, 200.0]
 
 
 def read_csv(path):
@@ -72,8 +73,8 @@ def plot_overdrive(rows, models, path):
     for corner in CORNERS:
         mine = sorted((float(row["overdrive_mv"]), float(row["delay_ns"]))
                       for row in rows if row["corner"] == corner)
-        if not mine:
-            raise SystemExit("overdrive sweep has no %s rows" % corner)
+        if [value for value, _ in mine] != OVERDRIVES_MV:
+            raise SystemExit("overdrive sweep at %s has %s mV, not %s" % (corner, [v for v, _ in mine], OVERDRIVES_MV))
         overdrive, delay = np.array(mine).T
         axis.plot(overdrive, delay, "o", color=COLOURS[corner], label="%s transistors" % corner)
         results = models[corner]

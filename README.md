@@ -56,7 +56,7 @@ limit when the input crosses over.
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with
+The datasheet (Slodrop brown-out detector) gives the electrical characteristics with
 the run behind each figure, the threshold at every trim code, the delay against
 overdrive, the model and its droop records, and the sequencer's figures. The
 table below follows it.
@@ -66,8 +66,8 @@ detector with that core extracted (capacitance only) and the other four analog
 blocks as schematics with kit junction areas and estimated wire loads. The
 figures are printed by `signoff run signoff/slodrop.toml`, which CI runs on
 every landing. The noise figures were printed by `signoff sim` of the noise
-bench after its operating point was mended (`build/noise_tt`,
-`build/noise_corners`). The threshold sigma is 30 fixed-seed mismatch samples
+bench at the three corners after its operating point was mended
+(`build/noise_corners`). The threshold sigma is 30 fixed-seed mismatch samples
 at tt, as the row asks.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
@@ -77,8 +77,8 @@ at tt, as the row asks.
 | Falling threshold, trim code 4 | 1600 to 1640 mV | 1623.0 mV | 1621.8 mV | 1629.7 mV | threshold |
 | Threshold sigma | at most 8 mV | 7.51 mV | | | threshold |
 | Hysteresis | 20 to 50 mV | 28.2 mV | 23.4 mV | 45.2 mV | threshold |
-| Model's delay at 50 mV against the transistors | at most 15 % | 0.79 % | 0.55 % | 1.74 % | model |
-| Model's falling threshold, trim code 4 (own row) | 1600 to 1640 mV | 1623.0 mV | 1621.8 mV | 1629.7 mV | model |
+| Model's delay at 50 mV against the transistors | at most 15 % | 1.29 % | 1.30 % | 1.38 % | model |
+| Model's falling threshold, trim code 4 (own row) | 1600 to 1640 mV | 1623.0 mV | 1621.8 mV | 1629.8 mV | model |
 | Droop record, wrong or late events | 0 | 0 | 0 | 0 | droop |
 | Highest `rst_n` with VCORE absent | at most 0.3 V | 0.011 V | 0.013 V | 0.009 V | absent |
 | Thin-oxide stress | at most 1.95 V | 1.437 V | 1.539 V | 1.312 V | stress |
@@ -88,7 +88,7 @@ at tt, as the row asks.
 | Highest `rst_n` before release | at most 0.3 V | 0.005 V | 0.005 V | 0.000 V | wakeup |
 | Start-up, bias and battery nodes within 5% | at most 1.2 us | 0.82 us | 0.92 us | 0.72 us | startup |
 | Active power, clock running | at most 50 uW | 47.2 uW | | | power |
-| Input noise to 10 MHz, stretch (estimate from .noise) | at most 500 uV | 484.7 uV | 478.3 uV | 529.7 uV, missed | noise |
+| Input noise to 10 MHz, stretch (estimate from .noise) | at most 500 uV | 479.9 uV | 472.3 uV | 526.7 uV, missed | noise |
 | Sequencer reset on a slow VCORE ramp, wrong events (own row) | 0 | 0 | 0 | 0 | vcore_ramp |
 | VAON ramp with VCORE up, wrong events (own row) | 0 | 0 | 0 | 0 | aon_ramp |
 | Battery difference at the end of the VDIV hold (own row) | at most 2 mV | 0.60 mV | 0.34 mV | 0.85 mV | startup |
@@ -113,7 +113,7 @@ in `signoff/comparator.toml`) and the sequencer's count cut from 12 to 2
 (caught by the sequencer bench).
 
 Make targets outside CI record longer runs, and their results, failures too,
-are in the datasheet and `doc/design_notes.rst`:
+are in the datasheet and the design notes:
 
 | Target | What it runs | Output |
 |---|---|---|
@@ -128,7 +128,7 @@ are in the datasheet and `doc/design_notes.rst`:
 `make mismatch` gave 6.73 mV sigma at tt and 7.43 mV at ss_cold, with
 hysteresis from 21.8 to 29.6 mV over all 200 samples, on the schematic of an
 earlier revision whose circuits differ only in the comparator's well-junction
-stand-ins. `make crossings` found every binding figure met. Stretch rows gate
+stand-ins and wire loads. `make crossings` found every binding figure met. Stretch rows gate
 nothing.
 
 ## Layout
