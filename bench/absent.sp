@@ -14,7 +14,8 @@ Vcore vcore_source 0 pwl(0 0 5u 0 9u {vcore} 12u {vcore} 13u 0)
 Rcore vcore_source vcore 1
 
 .control
-tran 0.5n 18u
+* 2 ns steps at most: 0.5 ns steps read the same masked level to 0.1 mV at tt
+tran 2n 18u
 
 * masked: VCORE absent, then ramping up to 1.58 V, below every falling threshold
 meas tran vcore_up when v(vcore)=1.58 rise=1

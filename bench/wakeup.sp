@@ -17,7 +17,9 @@ Vcore vcore_source 0 pwl(0 {vcore} 14.5u {vcore} 14.501u 1.57 18u 1.57 18.001u {
 Rcore vcore_source vcore 1
 
 .control
-tran 0.5n 25.5u
+* 2 ns steps at most: the figures are microseconds and the masked level,
+* which 0.5 ns steps read the same to 0.1 mV at tt
+tran 2n 25.5u
 let half = v(vaon)[0] / 2
 
 * wake-up times from each PD fall

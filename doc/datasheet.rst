@@ -187,11 +187,11 @@ those names (``build/trim``, ``build/overdrive``, ``build/records``,
      - 7.43 mV (ss_cold)
      -
      - schematic
-     - mismatch, at an earlier revision whose circuits differ only in the comparator's well-junction stand-ins and wire loads, which the drawn core replaced
+     - mismatch, at an earlier revision whose circuits differ only in the comparator's well-junction stand-ins and wire loads, which the drawn core replaced, and whose threshold bench ran its slow ramp over the whole range
    * - Hysteresis
      - code 4
      - 23.4 mV
-     - 28.2 mV
+     - 28.3 mV
      - 45.2 mV
      - 20 to 50 mV
      - extracted

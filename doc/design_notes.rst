@@ -689,3 +689,29 @@ that trips: 40 / 45 ns at tt, 45 / 50 ns at ss_cold and 40 / 40 ns at ff_hot,
 transistors / model (``make records``, ``build/records/model``). The cost is
 at the smallest overdrive, where the model is 8 to 9 % slow at 10 mV at tt and
 ss_cold, and errs on the late side.
+
+CI over its 30 minutes
+----------------------
+
+The first whole CI run with every fault running took 38 minutes on a clean
+clone: 16 minutes of sign-off rows, then 20 minutes of faults. The long pole
+was the hysteresis-phase fault. With the hysteresis current in the wrong phase
+the comparator oscillates while VCORE is between its two trips, and the
+threshold bench's 0.5 mV/us ramps spent 80 us in that window each way: 151,635
+time points at ff_hot against 9,838 for the sound circuit, 11 minutes alone.
+With two cores for the faults, three corners ran in two rounds.
+
+The threshold bench now finds each edge with a 5 mV/us ramp first, which
+trips within 0.6 mV of the slow figure at tt, and then reads it with the
+0.5 mV/us ramp from 20 mV before that edge to 5 mV past it. The sound circuit's
+falling thresholds moved by at most 0.03 mV and its hysteresis by at most
+0.05 mV (28.22 to 28.27 mV at tt), and the faulted run at ff_hot took 2.7
+minutes and gave -40.58 mV against -40.57 mV (``signoff sim`` of the threshold bench, study clones at tt, ss_cold
+and ff_hot, and a faulted copy at ff_hot).
+
+The sign-off rows' own long pole was the wakeup bench, 11.5 minutes a corner
+under full load, whose 0.5 ns step cap set nearly every one of its 59,026
+time points. At a 2 ns cap it has 13,721 and gives the same wake-up time
+(1.59315 against 1.59311 us) and masked level (4.59 against 4.59 mV) at tt; the
+absent bench at 2 ns gives 10.56 against 10.57 mV (``signoff sim`` of each at
+tt, study clones).

@@ -76,7 +76,7 @@ at tt, as the row asks.
 | Delay, stretch | at most 60 ns | 81.2 ns, missed | 93.3 ns, missed | 75.2 ns, missed | delay |
 | Falling threshold, trim code 4 | 1600 to 1640 mV | 1623.0 mV | 1621.8 mV | 1629.7 mV | threshold |
 | Threshold sigma | at most 8 mV | 7.51 mV | | | threshold |
-| Hysteresis | 20 to 50 mV | 28.2 mV | 23.4 mV | 45.2 mV | threshold |
+| Hysteresis | 20 to 50 mV | 28.3 mV | 23.4 mV | 45.2 mV | threshold |
 | Model's delay at 50 mV against the transistors | at most 15 % | 1.29 % | 1.30 % | 1.38 % | model |
 | Model's falling threshold, trim code 4 (own row) | 1600 to 1640 mV | 1623.0 mV | 1621.8 mV | 1629.8 mV | model |
 | Droop record, wrong or late events | 0 | 0 | 0 | 0 | droop |
@@ -128,7 +128,8 @@ are in the datasheet and the design notes:
 `make mismatch` gave 6.73 mV sigma at tt and 7.43 mV at ss_cold, with
 hysteresis from 21.8 to 29.6 mV over all 200 samples, on the schematic of an
 earlier revision whose circuits differ only in the comparator's well-junction
-stand-ins and wire loads. `make crossings` found every binding figure met. Stretch rows gate
+stand-ins and wire loads, and whose threshold bench ran its slow ramp over
+the whole range. `make crossings` found every binding figure met. Stretch rows gate
 nothing.
 
 ## Layout
