@@ -280,7 +280,7 @@ those names (``build/trim``, ``build/overdrive``, ``build/records``,
      - highest level
      -
      - 0.011 V
-     - 0.013 V
+     - 0.012 V
      - at most 0.3 V
      - extracted
      - sign-off

@@ -714,4 +714,7 @@ under full load, whose 0.5 ns step cap set nearly every one of its 59,026
 time points. At a 2 ns cap it has 13,721 and gives the same wake-up time
 (1.59315 against 1.59311 us) and masked level (4.59 against 4.59 mV) at tt; the
 absent bench at 2 ns gives 10.56 against 10.57 mV (``signoff sim`` of each at
-tt, study clones).
+tt, study clones). At ss_cold the absent figure went from 0.013 to 0.012 V in
+the sign-off, far inside its 0.3 V. The CI run after both changes took 24
+minutes on a clean clone: 13.5 minutes of rows and 9.5 of faults, where the
+model bench under the trim fault is now the long pole.

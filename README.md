@@ -80,7 +80,7 @@ at tt, as the row asks.
 | Model's delay at 50 mV against the transistors | at most 15 % | 1.29 % | 1.30 % | 1.38 % | model |
 | Model's falling threshold, trim code 4 (own row) | 1600 to 1640 mV | 1623.0 mV | 1621.8 mV | 1629.8 mV | model |
 | Droop record, wrong or late events | 0 | 0 | 0 | 0 | droop |
-| Highest `rst_n` with VCORE absent | at most 0.3 V | 0.011 V | 0.013 V | 0.009 V | absent |
+| Highest `rst_n` with VCORE absent | at most 0.3 V | 0.011 V | 0.012 V | 0.009 V | absent |
 | Thin-oxide stress | at most 1.95 V | 1.437 V | 1.539 V | 1.312 V | stress |
 | Power-down VAON current | at most 100 nA | | | 11.5 nA | pdcurrent |
 | Power-down VCORE current, clock running | reported | | | 1568 nA | pdcurrent |
