@@ -35,7 +35,7 @@ and the other blocks as schematics, unless the entry says otherwise.
      - ``bias_ok`` term in the ``rst_n`` gate, and a stage 2 that reads VCORE
        low without bias current.
      - absent bench (VAON ramp from 0 with VCORE absent): ``rst_max_v``
-       0.011 V at tt, 0.013 V at ss_cold, 0.009 V at ff_hot.
+       0.011 V at tt, 0.012 V at ss_cold, 0.009 V at ff_hot (sign-off).
    * - R3
      - With the thick NMOS bodies at VSS, body effect at ss_cold needs 3.0 to
        3.56 V for the battery and starves the stacks.
