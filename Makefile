@@ -139,20 +139,21 @@ OVERDRIVE_OUT := build/overdrive
 .PHONY: trim overdrive
 
 # The CSV fails on a code or an overdrive whose figures are missing. After a
-# good CSV the target keeps signoff's own status.
-trim: layout
-	rm -rf $(TRIM_OUT)
-	$(SIGNOFF) sim sweeps/trim.toml trim --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out $(TRIM_OUT); status=$$?; \
-	$(PYTHON) scripts/sweep_csv.py trim $(TRIM_OUT)/spec/values.csv \
-		--corners $(SWEEP_CORNERS) --csv $(TRIM_OUT)/trim.csv || exit 1; \
+# good CSV the target keeps signoff's own status. $(1) names the sweep, its
+# bench and its folder under build.
+define SWEEP
+	rm -rf build/$(1)
+	$(SIGNOFF) sim sweeps/$(1).toml $(1) --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/$(1); status=$$?; \
+	$(PYTHON) scripts/sweep_csv.py $(1) build/$(1)/spec/values.csv \
+		--corners $(SWEEP_CORNERS) --csv build/$(1)/$(1).csv || exit 1; \
 	echo "signoff sim exit status $$status"; exit $$status
+endef
+
+trim: layout
+	$(call SWEEP,trim)
 
 overdrive: layout
-	rm -rf $(OVERDRIVE_OUT)
-	$(SIGNOFF) sim sweeps/overdrive.toml overdrive --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out $(OVERDRIVE_OUT); status=$$?; \
-	$(PYTHON) scripts/sweep_csv.py overdrive $(OVERDRIVE_OUT)/spec/values.csv \
-		--corners $(SWEEP_CORNERS) --csv $(OVERDRIVE_OUT)/overdrive.csv || exit 1; \
-	echo "signoff sim exit status $$status"; exit $$status
+	$(call SWEEP,overdrive)
 
 # the datasheet's curves, from make trim, overdrive and records and a wakeup run at tt
 WAKEUP_WAVE := build/wakeup_tt/spec/wakeup/tt/wakeup_wave.txt

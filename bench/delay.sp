@@ -33,7 +33,8 @@ meas tran rst_before find v(rst_n) at=2.99u
 meas tran vcore_after find v(vcore) at=3.2u
 let step_error_mv = (vcore_after - $level) * 1000
 echo "step_error_mv = $&step_error_mv"
-meas tran delay trig v(vcore) val=$vfall fall=1 targ v(rst_n) val=$half fall=1
+* rst_n's first fall after the step, so no start-up edge can stand in for it
+meas tran delay trig v(vcore) val=$vfall fall=1 targ v(rst_n) val=$half fall=1 td=3u
 if rst_before lt $half
   echo "rst_n was not released before the step"
   let delay = 1

@@ -37,7 +37,8 @@ foreach overdrive 10 20 50 100 200
 
   tran 0.2n 4u
   meas tran rst_before find v(rst_n) at=2.99u
-  meas tran delay trig v(vcore) val=$vfall fall=1 targ v(rst_n) val=$half fall=1
+  * rst_n's first fall after the step, so no start-up edge can stand in for it
+  meas tran delay trig v(vcore) val=$vfall fall=1 targ v(rst_n) val=$half fall=1 td=3u
   if rst_before lt $half
     echo "rst_n was not released before the $overdrive mV step"
   else

@@ -433,6 +433,10 @@ that step on the transistors and prints the error (``model.delay_error_pct``).
 It also runs droops of the chain 100 mV below its threshold, 30 to 60 ns wide,
 and prints the shortest that trips on the transistors and in the model.
 
+The fitted parameters below are from *records* (``build/records/model``),
+whose model bench runs are the same as the sign-off's and gave the same
+thresholds, delays and agreement.
+
 .. list-table::
    :header-rows: 1
 
@@ -485,9 +489,11 @@ Droop records
 ``make records`` fits the model at each corner and runs 14,400 droops a corner
 through it: 200 droops for each of twelve margins from 100 mV below to 20 mV
 above the falling threshold, and six widths from 10 ns to 3 us at the bottom.
-Each droop has its own fall and rise times between 1 and 10 ns and the
-``.noise`` input noise added, all from a seeded generator. The record counts a
-false trip when a droop that stays above the threshold trips, and a missed trip
+Each droop has its own edge time between 1 and 10 ns, the same for its fall
+and its rise, and the ``.noise`` input noise added as white noise through a
+first-order low-pass with a 10 MHz noise bandwidth, which keeps the rms but
+not the spectrum's shape. All of it comes from a seeded generator. The record
+counts a false trip when a droop that stays above the threshold trips, and a missed trip
 when a droop 50 mV or more below the threshold, lasting 100 ns or more, is not
 caught within 100 ns.
 
@@ -588,7 +594,8 @@ Unmet and open
 --------------
 
 Every binding row of the specification is met. Two stretch rows are missed
-and gate nothing:
+and gate nothing; they stand in the project's list of open items,
+``signoff/pending``, which CI prints:
 
 - Delay at most 60 ns. The delay is 75 to 93 ns. It is set by how much current
   the stacks carry at 50 mV of overdrive, and more current would cost power

@@ -690,6 +690,23 @@ transistors / model (``make records``, ``build/records/model``). The cost is
 at the smallest overdrive, where the model is 8 to 9 % slow at 10 mV at tt and
 ss_cold, and errs on the late side.
 
+Model bench's chain ramp started between the thresholds
+--------------------------------------------------------
+
+The first CI run with the trim-order fault applied to the model bench crashed
+at ff_hot instead of failing the model's threshold row. The chain deck started
+its threshold ramp from an operating point 30 mV above the model's falling
+threshold, and at ff_hot the hysteresis is 44 to 46 mV, so that point lies
+between the two thresholds, where the chain has two states. Under the fault
+the operating point came out tripped, the ramp found no falling edge, and the
+bench stopped. The sound circuit started between its thresholds too, and only
+happened to land on the healthy state. The deck now starts at 1.80 V, above
+every rising threshold, slews to 30 mV above the model's threshold from 3 to
+4 us and ramps from there; the 50 mV step moved to 4 us with it. The faulted
+copy then gave 1586.5 mV at ff_hot and failed the row (``signoff sim`` of the
+model bench at ff_hot on a faulted clone), and the CI run of fa38e25 caught the
+fault with 1578.8 to 1586.5 mV over the three corners.
+
 CI over its 30 minutes
 ----------------------
 

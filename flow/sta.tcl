@@ -3,11 +3,10 @@
 read_liberty $::env(LIBERTY)
 read_verilog $::env(RESULTS)/6_final.v
 link_design slodrop_sequencer
+# the SDC carries the clock, the port delays and the 5% derate
 read_sdc $::env(SDC)
 read_spef $::env(RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
 
 puts "== check_setup"
 check_setup -verbose

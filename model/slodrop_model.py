@@ -274,7 +274,7 @@ def droop_record(divider, comparator, vth_fall, margins, widths, count, noise_rm
                  seed, start=1.8, step=0.5e-9, tail=1e-6):
     """Trip counts for droops whose bottom sits `margin` above vth_fall
     (negative: below it), `count` droops per margin and width, each with its
-    own fall and rise times between 1 and 10 ns.
+    own edge time between 1 and 10 ns, the same for its fall and its rise.
 
     Returns trips[margin, width], counting rst_n falling at any time in the
     record, and detected[margin, width], counting it falling within 100 ns of

@@ -2,13 +2,12 @@
 """Threshold mismatch statistics from the per-sample rows of a signoff sim run."""
 
 import argparse
-import csv
-import math
 import re
 import statistics
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+
+from values_table import ValuesError, read_rows
 
 FIGURES = {
     "mismatch_vth_fall": "vth_fall_mv",
@@ -19,7 +18,7 @@ PLACE = re.compile(r"(?P<corner>[\w.+-]+) sample (?P<sample>\d+)")
 HYSTERESIS_FLOOR_MV = 20
 
 
-class MismatchError(Exception):
+class MismatchError(ValuesError):
     pass
 
 
@@ -40,33 +39,15 @@ class Summary:
 
 def read_samples(path):
     """{corner: {sample: {figure: value}}} from spec/values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise MismatchError(f"{path} is missing")
-
     found = {}
-    with open(path, newline="") as stream:
-        table = csv.DictReader(stream)
-        if not table.fieldnames or not {"row", "where", "value"} <= set(table.fieldnames):
-            raise MismatchError(f"{path} has no row, where and value columns")
-        for line in table:
-            figure = FIGURES.get(line["row"])
-            if figure is None:
-                continue
-            place = PLACE.fullmatch(line["where"] or "")
-            if not place:
-                raise MismatchError(f"{path}: {line['row']} at {line['where']!r} is not one sample")
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise MismatchError(f"{path}: {line['row']} at {line['where']} is {line['value']!r}") from None
-            if not math.isfinite(value):
-                raise MismatchError(f"{path}: {line['row']} at {line['where']} is {value}")
-
-            figures = found.setdefault(place["corner"], {}).setdefault(int(place["sample"]), {})
-            if figure in figures:
-                raise MismatchError(f"{path}: {line['row']} at {line['where']} is given twice")
-            figures[figure] = value
+    for row, where, value in read_rows(path, FIGURES):
+        place = PLACE.fullmatch(where)
+        if not place:
+            raise MismatchError(f"{path}: {row} at {where!r} is not one sample")
+        figures = found.setdefault(place["corner"], {}).setdefault(int(place["sample"]), {})
+        if FIGURES[row] in figures:
+            raise MismatchError(f"{path}: {row} at {where} is given twice")
+        figures[FIGURES[row]] = value
     return found
 
 
@@ -120,7 +101,7 @@ def main(argv=None):
         found = read_samples(args.values)
         summaries = [summarize(corner, found.get(corner, {}), args.samples, args.floor)
                      for corner in args.corners.split(",")]
-    except MismatchError as error:
+    except ValuesError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
 

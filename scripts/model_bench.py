@@ -193,8 +193,11 @@ def main():
         grid, vcore_grid = model.uniform_grid(time, vcore, 0.05e-9)
         model_droops.append(comparator.trip_time(grid, divider.response(grid, vcore_grid)))
     chain_shortest = shortest(DROOP_WIDTHS_NS, chain_droops)
-    model_tripped = [not np.isnan(trip) for trip in model_droops]
-    model_shortest = DROOP_WIDTHS_NS[model_tripped.index(True)] if any(model_tripped) else float("nan")
+    # the model's shortest is printed only where its droops bracket it too
+    try:
+        model_shortest = shortest(DROOP_WIDTHS_NS, model_droops)
+    except BenchError:
+        model_shortest = float("nan")
 
     # input noise at the chain's threshold
     log = run_deck("noise", folder, dict(fields, GUESS="%.5f" % chain_vth))
@@ -246,7 +249,9 @@ def main():
     print("delay_error_pct = %.2f" % error_pct)
     print("chain_shortest_droop_ns = %d" % chain_shortest)
     if np.isnan(model_shortest):
-        print("the model trips on none of the droops")
+        tripped = [width for width, trip in zip(DROOP_WIDTHS_NS, model_droops) if not np.isnan(trip)]
+        print("the model's droops do not bracket its shortest that trips; of %s ns it trips at %s"
+              % (DROOP_WIDTHS_NS, tripped or "none"))
     else:
         print("model_shortest_droop_ns = %d" % model_shortest)
     print("vn_uvrms = %.1f" % (noise * 1e6))

@@ -3,10 +3,11 @@
 
 import argparse
 import csv
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from values_table import ValuesError, read_rows
 
 
 @dataclass(frozen=True)
@@ -28,41 +29,23 @@ SWEEPS = {
 }
 
 
-class SweepError(Exception):
+class SweepError(ValuesError):
     pass
 
 
 def read_values(path, sweep):
     """{(corner, step): {figure: value}} of the sweep's rows in spec/values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path} is missing")
-
     wanted = {row.format(step): (step, figure)
               for figure, row in sweep.rows.items() for step in sweep.steps}
     found = {}
-    with open(path, newline="") as stream:
-        table = csv.DictReader(stream)
-        if not table.fieldnames or not {"row", "where", "value"} <= set(table.fieldnames):
-            raise SweepError(f"{path} has no row, where and value columns")
-        for line in table:
-            if line["row"] not in wanted:
-                continue
-            step, figure = wanted[line["row"]]
-            corner = line["where"] or ""
-            if not corner or not corner.replace("_", "").isalnum():
-                raise SweepError(f"{path}: {line['row']} at {corner!r} is not one corner")
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise SweepError(f"{path}: {line['row']} at {corner} is {line['value']!r}") from None
-            if not math.isfinite(value):
-                raise SweepError(f"{path}: {line['row']} at {corner} is {value}")
-
-            figures = found.setdefault((corner, step), {})
-            if figure in figures:
-                raise SweepError(f"{path}: {line['row']} at {corner} is given twice")
-            figures[figure] = value
+    for row, corner, value in read_rows(path, wanted):
+        if not corner or not corner.replace("_", "").isalnum():
+            raise SweepError(f"{path}: {row} at {corner!r} is not one corner")
+        step, figure = wanted[row]
+        figures = found.setdefault((corner, step), {})
+        if figure in figures:
+            raise SweepError(f"{path}: {row} at {corner} is given twice")
+        figures[figure] = value
     return found
 
 
@@ -109,7 +92,7 @@ def main(argv=None):
     sweep = SWEEPS[args.sweep]
     try:
         lines = collect(read_values(args.values, sweep), sweep, args.corners.split(","))
-    except SweepError as error:
+    except ValuesError as error:
         print(f"{args.sweep}: {error}", file=sys.stderr)
         return 1
 

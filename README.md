@@ -175,7 +175,9 @@ stops if one of the others is missing.
 `signoff run signoff/slodrop.toml` judges every row of the specification at
 every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list in `signoff/pending`, which CI
-prints, so an OPEN run is not a sign-off.
+prints, so an OPEN run is not a sign-off. The list also holds the two stretch
+rows that are missed, under keys of the project's own, since a stretch row
+gates nothing and `signoff` fails a pending row under which nothing fails.
 
 ## Documents
 
