@@ -1,6 +1,13 @@
 * macro fixture: reference, trim code 4, clock and load
 * The bench itself drives VAON, VCORE and PD (nodes vaon, vcore, pd).
 
+* Configurations that list a block as a cell swap in their own copy of it.
+.include $ROOT/spice/slodrop_divider.spice
+.include $ROOT/spice/slodrop_bias.spice
+.include $ROOT/spice/slodrop_comparator.spice
+.include $ROOT/spice/slodrop_stage2.spice
+.include $ROOT/spice/slodrop_output.spice
+.include $ROOT/spice/slodrop_sequencer.spice
 .include $ROOT/spice/slodrop_analog.spice
 .include $ROOT/spice/slodrop.spice
 

@@ -64,7 +64,7 @@ else
   if $fold_found eq 0
     echo "the sweep found no fold of the healthy branch"
   else
-    noise v(xdut.out2) Vcore dec 100 1 10meg
+    noise v(xdut.xstage2.out2) Vcore dec 100 1 10meg
     * the current plot is the integrated one
     let switch_uvrms = sqrt($switch_v2) * 1e6
     let vn_uvrms = sqrt(inoise_total * inoise_total + $switch_v2) * 1e6

@@ -1,6 +1,6 @@
-* slodrop output block: OUT2 detector, level-up shifters, presets and rst_n gating
+* slodrop output block: Schmitt trigger, level-up shifters, presets and rst_n gating
 
-.subckt slodrop_output VAON VCORE VSS PD OUT2 READY BIAS_OK PBIAS VLOW SEQ_RST_N RST_N
+.subckt slodrop_output VAON VCORE VSS PD DET READY BIAS_OK PBIAS VLOW SEQ_RST_N RST_N
 
 * power-down inverter
 XPDP pd_n PD VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
@@ -12,19 +12,12 @@ XPDN pd_n PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd
 XNBP no_bias BIAS_OK VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tracks VAON in a ramp
 XNBN no_bias BIAS_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak on purpose
 
-* OUT2 detector
-* An NMOS threshold on OUT2 trips near 1 V, where the old Schmitt trip sat near
-* 1.3 V. OUT2 climbs slowly at ss_cold, so the lower trip saves about 13 ns.
-* The load draws current only while OUT2 is high, in a brown-out.
-XDN det OUT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gate, OUT2 is the slowest node
-XDP det PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a fifth of a bias unit, puts the trip just above the NMOS threshold
-
-* Schmitt trigger on det, drives VLOW
-XSP1 schmitt_p det VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast VLOW rise, detection path
-XSP2 VLOW det schmitt_p VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast VLOW rise, detection path
+* Schmitt trigger on the OUT2 detector, drives VLOW
+XSP1 schmitt_p DET VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast VLOW rise, detection path
+XSP2 VLOW DET schmitt_p VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast VLOW rise, detection path
 XSPF VSS VLOW schmitt_p VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback
-XSN1 schmitt_n det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ release only
-XSN2 VLOW det schmitt_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ release only
+XSN1 schmitt_n DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ release only
+XSN2 VLOW DET schmitt_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ release only
 XSNF VAON VLOW schmitt_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback
 
 * ready level-up shifter, high masks
@@ -84,7 +77,7 @@ XWCORE VSS VCORE sky130_fd_pr__model__parasitic__diode_pd2nw area=8 perim=12
 * wire loads
 Cw_pd_n pd_n VSS 3f
 Cw_no_bias no_bias VSS 2f
-Cw_det det VSS 2f
+Cw_det DET VSS 2f
 Cw_ready_mask ready_mask VSS 2f
 Cw_ready_ok ready_ok VSS 1f
 Cw_ready_hold ready_hold VSS 2f

@@ -1,6 +1,6 @@
 * slodrop second stage, push-pull mirrors with switched hysteresis
 
-.subckt slodrop_stage2 VAON VSS PD GATE_PA GATE_NB PBIAS VLOW OUT2
+.subckt slodrop_stage2 VAON VSS PD GATE_PA GATE_NB PBIAS VLOW DET
 
 * push, twice the GATE_PA load
 XPU1 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit of the GATE_PA load
@@ -32,6 +32,13 @@ XIHN vlow_n VLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.1
 XIPP pd_n PD VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XIPN pd_n PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
 XPRE OUT2 pd_n VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little load on OUT2; the PD clamps cut the mirrors' current
+
+* OUT2 detector
+* An NMOS threshold on OUT2 trips near 1 V. It sits beside the OUT2 drains so
+* that OUT2, at about 1 ns per fF the slowest node, stays inside this block and
+* only DET, whose current grows fast, crosses to the output block.
+XDN DET OUT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gate, OUT2 is the slowest node
+XDP DET PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a fifth of a bias unit, puts the trip just above the NMOS threshold
 
 * keeper holds OUT2 high until bias current flows
 XKF sense PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit charges the sense node

@@ -30,8 +30,8 @@ Rswitch tap vdiv 3k $ the tap switch's on-resistance, 2.5 to 3.3 kohm over the c
 
 Xbias vaon 0 pd pbias nbias bias_ok slodrop_bias
 Xcomparator vaon 0 pd vdiv vref pbias gate_pa gate_nb slodrop_comparator
-Xstage2 vaon 0 pd gate_pa gate_nb pbias vlow out2 slodrop_stage2
-Xoutput vaon vcore 0 pd out2 ready bias_ok pbias vlow seq_rst_n rst_n slodrop_output
+Xstage2 vaon 0 pd gate_pa gate_nb pbias vlow det slodrop_stage2
+Xoutput vaon vcore 0 pd det ready bias_ok pbias vlow seq_rst_n rst_n slodrop_output
 
 * ready high, loads as in the analog chain's fixture
 Rready vcore ready 1k
@@ -46,7 +46,7 @@ Cw_pbias pbias 0 20f
 Cw_nbias nbias 0 5f
 Cw_gate_pa gate_pa 0 5f
 Cw_gate_nb gate_nb 0 5f
-Cw_out2 out2 0 5f
+Cw_det det 0 5f
 Cw_vlow vlow 0 5f
 Cw_bias_ok bias_ok 0 5f
 

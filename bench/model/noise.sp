@@ -61,13 +61,13 @@ echo "noise_vcore_mv = $&vnoise_mv"
 alter Vcore dc = $&vnoise
 op
 let noise_vlow = v(xdut.vlow)
-let noise_out2 = v(xdut.out2)
+let noise_out2 = v(xdut.xstage2.out2)
 echo "noise_vlow = $&noise_vlow"
 echo "noise_out2 = $&noise_out2"
 
 set wr_singlescale
 set wr_vecnames
-noise v(xdut.out2) Vcore dec 100 1 10meg
+noise v(xdut.xstage2.out2) Vcore dec 100 1 10meg
 setplot previous
 wrdata input_noise inoise_spectrum
 .endc
