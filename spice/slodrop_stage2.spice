@@ -44,18 +44,5 @@ XDP DET PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1
 XKF sense PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit charges the sense node
 XKC sense PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ clears the sense node in power-down
 XKP OUT2 sense VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak, released before the comparator settles
-Cw_sense sense VSS 2f
-
-* n-well diodes to the substrate
-XWHY VSS hyst sky130_fd_pr__model__parasitic__diode_pd2nw area=8 perim=12
-XWTOP VSS VAON sky130_fd_pr__model__parasitic__diode_pd2nw area=300 perim=100
-
-* wire loads
-Cw_out2 OUT2 VSS 5f
-Cw_gate_pa GATE_PA VSS 5f
-Cw_gate_nb GATE_NB VSS 5f
-Cw_vlow_n vlow_n VSS 1f
-Cw_pd_n pd_n VSS 1f
-Cw_hyst hyst VSS 1f
 
 .ends slodrop_stage2
