@@ -5,7 +5,7 @@ from collections import defaultdict
 import klayout.db as db
 
 from sky130_units import (HVI, MET1, MET2, MET3, MV_WELL, MV_WELL_SPACE, NWELL, RING_W, ROW_GAP, STRAP_W, STRIP,
-                          TEXT, TRACK_W, VIA1, VIA2, Channel, Shapes, Unit, box, nm, ring, row, snap, straps)
+                          TEXT, TRACK_PITCH, TRACK_W, VIA1, VIA2, Channel, Shapes, Unit, box, nm, ring, row, snap, straps)
 
 # Device sizes in um, as in spice/slodrop_stage2.spice
 PUSH_W, PUSH_L = 0.5, 6          # XPU1 XPU2, copies of the comparator's XPA
@@ -41,14 +41,14 @@ def shift(placed, dx):
 
 
 def pull_row():
-    """NMOS on the substrate, the OUT2 detector between the two GATE_NB copies, then the hysteresis switch well."""
+    """NMOS on the substrate, the two GATE_NB copies on a shared drain, with the OUT2 detector and the hysteresis switch well beside them."""
     small = unit("mvnfet", 0.5, 0.5)
-    pull = unit("mvnfet", PULL_W, PULL_L)
+    pull = Unit("mvnfet", PULL_W, PULL_L, 2, gate_up=False)
     detect = unit("mvnfet", DETECT_W, DETECT_L)
-    placed = row([(small, nets("pd_n", "PD", "VSS")), (small, nets("sense", "PD", "VSS")),
-                  (pull, nets("OUT2", "GATE_NB", "VSS")), (detect, nets("DET", "OUT2", "VSS")),
-                  (pull, nets("OUT2", "GATE_NB", "VSS")), (small, nets("vlow_n", "VLOW", "VSS"))], ROW_GAP, False)
-    shift(placed, XNB_X - (centre(placed[2]) + centre(placed[4])) / 2)
+    placed = row([(detect, nets("DET", "OUT2", "VSS")), (pull, nets("OUT2", "GATE_NB", "VSS")),
+                  (small, nets("pd_n", "PD", "VSS")), (small, nets("sense", "PD", "VSS")),
+                  (small, nets("vlow_n", "VLOW", "VSS"))], ROW_GAP, False)
+    shift(placed, XNB_X - centre(placed[1]))
 
     # XHS and XHD share an n-well on hyst, left of the NMOS
     switch = unit("mvpfet", 0.42, 0.5)
@@ -59,19 +59,18 @@ def pull_row():
 
 
 def push_row():
-    """Small PMOS on VAON, the two GATE_PA copies either side of the preset, in line with XPA."""
+    """Small PMOS on VAON, then the two GATE_PA copies as one unit of two fingers on a shared drain, in line with XPA."""
     small = unit("mvpfet", 1, 0.5)
     preset = unit("mvpfet", 0.42, 0.5)
-    push = unit("mvpfet", PUSH_W, PUSH_L)
+    push = Unit("mvpfet", PUSH_W, PUSH_L, 2, gate_up=False)
     keeper = unit("mvpfet", KEEPER_W, KEEPER_L)
     load = unit("mvpfet", LOAD_W, LOAD_L)
     dummy = unit("mvpfet", PUSH_W, PUSH_L, tied=True)
     placed = row([(small, nets("pd_n", "PD", "VAON")), (small, nets("vlow_n", "VLOW", "VAON")),
-                  (load, nets("DET", "PBIAS", "VAON")), (dummy, nets("VAON", "VAON", "VAON")),
-                  (push, nets("OUT2", "GATE_PA", "VAON")), (preset, nets("OUT2", "pd_n", "VAON")),
-                  (push, nets("OUT2", "GATE_PA", "VAON")), (dummy, nets("VAON", "VAON", "VAON")),
-                  (keeper, nets("OUT2", "sense", "VAON"))], ROW_GAP, True)
-    shift(placed, XPA_X - (centre(placed[4]) + centre(placed[6])) / 2)
+                  (load, nets("DET", "PBIAS", "VAON")), (keeper, nets("OUT2", "sense", "VAON")),
+                  (preset, nets("OUT2", "pd_n", "VAON")), (dummy, nets("VAON", "VAON", "VAON")),
+                  (push, nets("OUT2", "GATE_PA", "VAON")), (dummy, nets("VAON", "VAON", "VAON"))], ROW_GAP, True)
+    shift(placed, XPA_X - centre(placed[6]))
     return placed
 
 
@@ -95,10 +94,20 @@ def unit_rows():
 
 ORDER = ["VSS", "VAON", "PD", "pd_n", "VLOW", "vlow_n", "GATE_NB", "GATE_PA", "DET", "OUT2", "sense", "PBIAS",
          "hyst", "hyst_1", "hyst_2", "hyst_3", "hyst_4", "hyst_5", "hyst_6", "hyst_7"]
-# OUT2 keeps static nets beside it in the channels that it shares
-PULL_ORDER = ["GATE_NB", "vlow_n", "VLOW", "DET", "PD", "OUT2", "pd_n", "sense", "VSS"]
-PUSH_ORDER = ["GATE_PA", "PBIAS", "DET", "vlow_n", "PD", "OUT2", "pd_n", "VLOW", "sense", "VAON"]
+# Between the push and pull rows OUT2 takes the track nearest each row, so its
+# risers are short, with an empty track beyond it. Every fF on OUT2 costs about
+# 1.8 ns of delay at ss_cold.
+PULL_ORDER = ["OUT2", "VSS", "sense", "pd_n", "PD", "VLOW", "vlow_n", "GATE_NB", "DET"]
+PUSH_ORDER = ["OUT2", "VAON", "sense", "VLOW", "pd_n", "PD", "vlow_n", "PBIAS", "GATE_PA", "DET"]
 PORTS = ["VAON", "VSS", "PD", "GATE_PA", "GATE_NB", "PBIAS", "VLOW", "DET"]
+
+
+def isolate(channel, net):
+    """Leave an empty track between net, nearest the row, and the rest of the channel."""
+    channel.height += TRACK_PITCH
+    for other in channel.tracks:
+        if (other == net) == (channel.direction == -1):
+            channel.tracks[other] = snap(channel.tracks[other] + TRACK_PITCH)
 
 
 def draw(path):
@@ -120,6 +129,8 @@ def draw(path):
     def channel(name, direction, low, order=ORDER):
         one = Channel(rows[name], direction, order)
         one.place(low)
+        if order[0] == "OUT2":
+            isolate(one, "OUT2")
         channels.append(one)
         return low + one.height
 
@@ -136,7 +147,7 @@ def draw(path):
     vaon_top = y
     y = place_row("push", y + 0.3)
     push_top = max(one.active()[3] for one in push)
-    y = channel("push", 1, max(y, push_top + MIRROR_WELL + 0.2), PUSH_ORDER[::-1])
+    y = channel("push", 1, max(y, push_top + MIRROR_WELL + 0.2), PUSH_ORDER)
     y = channel("pull", -1, y + 0.3, PULL_ORDER)
     y = place_row("pull", y + 0.3)
     y = channel("pull", 1, y)
