@@ -94,11 +94,16 @@ def unit_rows():
 
 ORDER = ["VSS", "VAON", "PD", "pd_n", "VLOW", "vlow_n", "GATE_NB", "GATE_PA", "DET", "OUT2", "sense", "PBIAS",
          "hyst", "hyst_1", "hyst_2", "hyst_3", "hyst_4", "hyst_5", "hyst_6", "hyst_7"]
+# PBIAS feeds about 1.5 pF of gates through a weak diode, so a few fF from a
+# net that swings kicks the bias current by several percent. Its tracks sit
+# nearest the unit rows with VAON beside them, and only static nets beside it
+# in the push channel.
+UNIT_ORDER = ["PBIAS", "VAON", "sense", "hyst", "hyst_1", "hyst_2", "hyst_3", "hyst_4", "hyst_5", "hyst_6", "hyst_7"]
 # Between the push and pull rows OUT2 takes the track nearest each row, so its
 # risers are short, with an empty track beyond it. Every fF on OUT2 costs about
 # 1.8 ns of delay at ss_cold.
 PULL_ORDER = ["OUT2", "VSS", "sense", "pd_n", "PD", "VLOW", "vlow_n", "GATE_NB", "DET"]
-PUSH_ORDER = ["OUT2", "VAON", "sense", "VLOW", "pd_n", "PD", "vlow_n", "PBIAS", "GATE_PA", "DET"]
+PUSH_ORDER = ["OUT2", "VAON", "PBIAS", "GATE_PA", "sense", "VLOW", "pd_n", "PD", "vlow_n", "DET"]
 PORTS = ["VAON", "VSS", "PD", "GATE_PA", "GATE_NB", "PBIAS", "VLOW", "DET"]
 
 
@@ -137,12 +142,12 @@ def draw(path):
     # bottom to top: the comparator sits above the pull row
     ring_bottom = 0.0
     y = RING_W + 1.2
-    y = channel("lower", -1, y)
+    y = channel("lower", -1, y, UNIT_ORDER)
     y = place_row("lower", y + 0.3)
-    y = channel("lower", 1, y)
-    y = channel("upper", -1, y + 0.3)
+    y = channel("lower", 1, y, UNIT_ORDER)
+    y = channel("upper", -1, y + 0.3, UNIT_ORDER)
     y = place_row("upper", y + 0.3)
-    y = channel("upper", 1, y)
+    y = channel("upper", 1, y, UNIT_ORDER)
     y = channel("push", -1, y + 0.3)
     vaon_top = y
     y = place_row("push", y + 0.3)
