@@ -3,7 +3,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/slodrop.toml
-CONFIGS := signoff/slodrop.toml signoff/comparator.toml
+CONFIGS := signoff/slodrop.toml signoff/comparator.toml signoff/divider.toml signoff/bias.toml \
+	signoff/stage2.toml signoff/output.toml
 CORNER ?= tt
 BENCH ?= droop
 
@@ -11,8 +12,10 @@ SEQUENCER_V := build/sequencer/slodrop_sequencer.v
 SEQUENCER_SPICE := build/sequencer/slodrop_sequencer.spice
 SEQUENCER_LIB := build/sequencer/sky130_fd_sc_hd__tt_025C_1v80.lib
 DROOP_RUN := build/signoff/slodrop.sim.droop/spec/droop/tt
-COMPARATOR_GDS := build/layout/slodrop_comparator.gds
-COMPARATOR_PNG := doc/comparator_layout.png
+BLOCKS := comparator divider bias stage2 output
+BLOCK_GDS := $(BLOCKS:%=build/layout/slodrop_%.gds)
+FLOORPLAN_GDS := build/layout/slodrop_blocks.gds
+LAYOUT_PNG := doc/slodrop_layout.png
 
 .PHONY: all sequencer netlist layout png setup test sim demo clean
 
@@ -35,16 +38,19 @@ $(SEQUENCER_SPICE): $(SEQUENCER_V) scripts/sequencer_netlist.py
 netlist: $(SEQUENCER_SPICE)
 	cp $(SEQUENCER_SPICE) spice/slodrop_sequencer.spice
 
-# comparator core: script to GDS
-layout: $(COMPARATOR_GDS)
+# drawn blocks: one script each to GDS, then the five placed side by side
+layout: $(BLOCK_GDS) $(FLOORPLAN_GDS)
 
-$(COMPARATOR_GDS): layout/slodrop_comparator.py
+build/layout/slodrop_%.gds: layout/slodrop_%.py $(wildcard layout/sky130_*.py)
 	mkdir -p build/layout
-	$(PYTHON) layout/slodrop_comparator.py $@
+	$(PYTHON) layout/slodrop_$*.py $@
+
+$(FLOORPLAN_GDS): $(BLOCK_GDS) layout/slodrop_floorplan.py
+	$(PYTHON) layout/slodrop_floorplan.py build/layout $@
 
 # refresh the committed picture after a layout change
-png: $(COMPARATOR_GDS) layout/plot_layout.py
-	$(PYTHON) layout/plot_layout.py $(COMPARATOR_GDS) $(COMPARATOR_PNG)
+png: $(FLOORPLAN_GDS) layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $(FLOORPLAN_GDS) $(LAYOUT_PNG) 900
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -98,6 +104,16 @@ crossings: sequencer layout
 	$(PYTHON) scripts/crossings_table.py --rst --config $(CROSSINGS_CONFIG) --benches "$(CROSSING_BENCHES)" \
 		ss_cold_vaon_high=$(CROSSINGS_OUT)/ss_cold_vaon_high ff_hot_vaon_low=$(CROSSINGS_OUT)/ff_hot_vaon_low \
 		ss_rc_low=$(CROSSINGS_OUT)/ss_rc_low ff_rc_high=$(CROSSINGS_OUT)/ff_rc_high
+
+# the delay at ss_cold with every drawn well's junction at its zero-bias value
+JUNCTIONS_OUT := build/junctions
+
+.PHONY: junctions
+
+junctions: sequencer layout
+	rm -rf $(JUNCTIONS_OUT)
+	$(SIGNOFF) sim $(CONFIG) delay --corner ss_cold --out $(JUNCTIONS_OUT)
+	$(PYTHON) scripts/junction_bound.py $(JUNCTIONS_OUT)/spec/delay/ss_cold $(JUNCTIONS_OUT)/cells $(JUNCTIONS_OUT)/bound
 
 clean:
 	rm -rf build

@@ -12,14 +12,22 @@ Rcore vcore_source vcore 1
 Vpd pd_source 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pd_source pd 1k
 
+* Bias current probes: a copy of the PBIAS diode (XMpo1) and of the NBIAS diode (XMnn) at
+* the same terminal voltages. An extracted bias keeps no device names, and the ideal buffers
+* keep the copies' gate charge off PBIAS and NBIAS.
+Epbias pbias_copy 0 xdut.pbias 0 1
+Enbias nbias_copy 0 xdut.nbias 0 1
+Xprobe_p pbias_copy pbias_copy vaon vaon sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xprobe_n nbias_copy nbias_copy 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .control
 save v(xdut.xcomparator.battery_a) v(xdut.xcomparator.battery_b) v(xdut.vdiv) v(vref) v(vaon) v(xdut.xdivider.pre)
-save @m.xdut.xbias.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmnn.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xprobe_p.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xprobe_n.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 2n 27u
 
-* bias current read in the PBIAS and NBIAS diodes themselves
-let pbias_current = abs(@m.xdut.xbias.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id])
-let nbias_current = abs(@m.xdut.xbias.xmnn.msky130_fd_pr__nfet_g5v0d10v5[id])
+* bias current read in the copies of the PBIAS and NBIAS diodes
+let pbias_current = abs(@m.xprobe_p.msky130_fd_pr__pfet_g5v0d10v5[id])
+let nbias_current = abs(@m.xprobe_n.msky130_fd_pr__nfet_g5v0d10v5[id])
 let battery_a = v(xdut.xcomparator.battery_a)
 let battery_b = v(xdut.xcomparator.battery_b)
 

@@ -14,8 +14,40 @@ XMn2a pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.
 XMn2b pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn2c pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn2d pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRs1 src rs1 VSS sky130_fd_pr__res_high_po w=0.69 l=316 $ 284k in two pieces, 0.25 uA per branch at tt
-XRs2 rs1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=316
+* Every res_high_po piece has its own head (about 0.41k) and end capacitance, so the
+* resistor is listed piece by piece as drawn: 299k in 32 pieces, 0.25 uA per branch at tt.
+XRs1 src rs1 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs3 rs2 rs3 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs4 rs3 rs4 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs5 rs4 rs5 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs6 rs5 rs6 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs7 rs6 rs7 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs8 rs7 rs8 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs9 rs8 rs9 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs10 rs9 rs10 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs11 rs10 rs11 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs12 rs11 rs12 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs13 rs12 rs13 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs14 rs13 rs14 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs15 rs14 rs15 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs16 rs15 rs16 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs17 rs16 rs17 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs18 rs17 rs18 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs19 rs18 rs19 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs20 rs19 rs20 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs21 rs20 rs21 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs22 rs21 rs22 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs23 rs22 rs23 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs24 rs23 rs24 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs25 rs24 rs25 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs26 rs25 rs26 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs27 rs26 rs27 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs28 rs27 rs28 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs29 rs28 rs29 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs30 rs29 rs30 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs31 rs30 rs31 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs32 rs31 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
 
 * NBIAS branch
 XMpna NBIAS pbl VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the loop, 0.5 uA
@@ -35,7 +67,7 @@ XMpo4 PBIAS PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16
 * loop detector
 * Each detector latches once it trips: its pull-down is switched off, so no static current flows.
 * The diode pair pulls it low again whenever the loop has died (gate to NBIAS near VAON).
-XMpl sloop pbl VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 12 times the pull-down, trips near the final current
+XMpl sloop pbl VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 24 times the pull-down, wide enough for the drawn sloop wiring (28 fF)
 XMnla sloop sloopb nla VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMnlb nla nbl nlb VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMnlc nlb nbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -77,20 +109,4 @@ XMclp PBIAS pdb VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29
 XMclpl pbl pdb VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcln NBIAS PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMclnl nbl PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-Xwell VSS VAON sky130_fd_pr__model__parasitic__diode_pd2nw area=900 perim=130
-
-* wire loads
-Cw_pdb pdb VSS 2f
-Cw_pbl pbl VSS 2f
-Cw_nbl nbl VSS 2f
-Cw_src src VSS 2f
-Cw_sense sense VSS 2f
-Cw_sloop sloop VSS 2f
-Cw_sloopb sloopb VSS 2f
-Cw_boost boost VSS 2f
-Cw_k1 k1 VSS 1f
-Cw_pbias PBIAS VSS 5f
-Cw_nbias NBIAS VSS 5f
-Cw_bias_ok BIAS_OK VSS 3f
 .ends slodrop_bias

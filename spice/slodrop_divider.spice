@@ -19,13 +19,12 @@ X11 a10 BOTTOM VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
 
 * power-down switch
 XMtop top PD VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ about 430 ohm at 1.62 V, +0.6 mV of threshold
-Xwell_top VSS VCORE sky130_fd_pr__model__parasitic__diode_pd2nw area=190 perim=100
 
 * comparator input held at VREF, and the mux open, from PD falling until the comparator has started
 * The comparator's start-up kicks its input by over 100 mV, and the string's
 * 0.5 us time constant would carry that kick past the sequencer's count. The
 * string runs on alone meanwhile and follows VCORE, so at the release VDIV
-* only shares its charge with the tap's 1.7 pF.
+* only shares its charge with the tap's 2 pF.
 XMpdp pdb PD VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XMpdn pdb PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 XMrp run_b pdb VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ run_b = PD or not EN
@@ -52,7 +51,7 @@ Xt4 t4 t3 VSS slodrop_divider_unit
 Xt3 t3 t2 VSS slodrop_divider_unit
 Xt2 t2 t1 VSS slodrop_divider_unit
 Xt1 t1 timer VSS slodrop_divider_unit
-XCt timer VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF on 630k, about 0.7 us to the inverter's trip at ss_cold
+XCt timer VSS sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.1 pF on 630k, the drawn wiring adds the rest of the schematic's 1.3 pF, about 0.7 us to the inverter's trip at ss_cold
 XMtr timer run_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties 1.3 pF within a 50 ns PD pulse
 XMi1p done_b timer VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar on the slow ramp
 XMi1n done_b timer VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as the PMOS
@@ -118,9 +117,24 @@ Xb3 b3 b2 VSS slodrop_divider_unit
 Xb2 b2 b1 VSS slodrop_divider_unit
 Xb1 b1 VSS VSS slodrop_divider_unit
 
-* compensation
-XCtop top tap4 sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1 $ 0.74 pF, high to cover the string's own poly capacitance
-XCbot tap4 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF, sized with 60 fF of comparator input on VDIV
+* compensation, drawn as matched units alternating in one row
+* Every metal3 plate sits on top or VSS, because the plate's own capacitance
+* to the substrate would load tap4.
+XCtop1 tap4 top sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 $ seven units, 0.87 pF, for the string's own poly and its drawn wiring
+XCtop2 tap4 top sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XCtop3 tap4 top sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XCtop4 tap4 top sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XCtop5 tap4 top sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XCtop6 tap4 top sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XCtop7 tap4 top sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XCbot1 tap4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 $ eight units, 1.0 pF, sized with 60 fF of comparator input on VDIV
+XCbot2 tap4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XCbot3 tap4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XCbot4 tap4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XCbot5 tap4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XCbot6 tap4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XCbot7 tap4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XCbot8 tap4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 
 * trim decoder
 XMinv0p trimb0 TRIM0 VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -137,7 +151,6 @@ Xdec4 sel4 trimb2 TRIM1 TRIM0 pre VAON VSS slodrop_divider_nor4
 Xdec5 sel5 trimb2 TRIM1 trimb0 pre VAON VSS slodrop_divider_nor4
 Xdec6 sel6 trimb2 trimb1 TRIM0 pre VAON VSS slodrop_divider_nor4
 Xdec7 sel7 trimb2 trimb1 trimb0 pre VAON VSS slodrop_divider_nor4
-Xwell_dec VSS VAON sky130_fd_pr__model__parasitic__diode_pd2nw area=300 perim=80
 
 * tap switches
 XMsw0 VDIV sel0 tap0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm into the comparator's gates
@@ -149,36 +162,6 @@ XMsw5 VDIV sel5 tap5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 XMsw6 VDIV sel6 tap6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsw7 VDIV sel7 tap7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-Cw_top top VSS 3f
-Cw_pre pre VSS 2f
-Cw_pdb pdb VSS 1f
-Cw_rs rs VSS 1f
-Cw_run_b run_b VSS 2f
-Cw_timer timer VSS 2f
-Cw_ttop ttop VSS 1f
-Cw_done_b done_b VSS 1f
-Cw_done done VSS 2f
-Cw_tap0 tap0 VSS 2f
-Cw_tap1 tap1 VSS 2f
-Cw_tap2 tap2 VSS 2f
-Cw_tap3 tap3 VSS 2f
-Cw_tap4 tap4 VSS 3f
-Cw_tap5 tap5 VSS 2f
-Cw_tap6 tap6 VSS 2f
-Cw_tap7 tap7 VSS 2f
-Cw_vdiv VDIV VSS 5f
-Cw_trimb0 trimb0 VSS 2f
-Cw_trimb1 trimb1 VSS 2f
-Cw_trimb2 trimb2 VSS 2f
-Cw_sel0 sel0 VSS 2f
-Cw_sel1 sel1 VSS 2f
-Cw_sel2 sel2 VSS 2f
-Cw_sel3 sel3 VSS 2f
-Cw_sel4 sel4 VSS 2f
-Cw_sel5 sel5 VSS 2f
-Cw_sel6 sel6 VSS 2f
-Cw_sel7 sel7 VSS 2f
 .ends slodrop_divider
 
 * thick NOR4 for the decoder, the fourth input opens every tap switch

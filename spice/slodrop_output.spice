@@ -70,21 +70,4 @@ XON3 RST_N vcore_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 XON4 RST_N ready_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static mask
 XON5 RST_N VLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 200 fF in 2 ns, detection path
 
-* n-well diodes to the substrate
-XWAON VSS VAON sky130_fd_pr__model__parasitic__diode_pd2nw area=250 perim=120
-XWCORE VSS VCORE sky130_fd_pr__model__parasitic__diode_pd2nw area=8 perim=12
-
-* wire loads
-Cw_pd_n pd_n VSS 3f
-Cw_no_bias no_bias VSS 2f
-Cw_det DET VSS 2f
-Cw_ready_mask ready_mask VSS 2f
-Cw_ready_ok ready_ok VSS 1f
-Cw_ready_hold ready_hold VSS 2f
-Cw_vcore_mask vcore_mask VSS 2f
-Cw_vcore_ok vcore_ok VSS 2f
-Cw_vcore_hold vcore_hold VSS 2f
-Cw_seq_hold seq_hold VSS 2f
-Cw_rst_p rst_p4 VSS 1f
-
 .ends slodrop_output
