@@ -72,7 +72,7 @@ demo: setup sequencer layout
 
 # threshold mismatch, every sample's three figures kept, at each corner
 MISMATCH_CONFIG := sweeps/mismatch.toml
-MISMATCH_CORNERS ?= tt,ss_cold
+MISMATCH_CORNERS ?= tt,ss_cold,ff_hot
 MISMATCH_SAMPLES ?= 100
 MISMATCH_OUT := build/mismatch
 
@@ -104,6 +104,29 @@ crossings: sequencer layout
 	$(PYTHON) scripts/crossings_table.py --rst --config $(CROSSINGS_CONFIG) --benches "$(CROSSING_BENCHES)" \
 		ss_cold_vaon_high=$(CROSSINGS_OUT)/ss_cold_vaon_high ff_hot_vaon_low=$(CROSSINGS_OUT)/ff_hot_vaon_low \
 		ss_rc_low=$(CROSSINGS_OUT)/ss_rc_low ff_rc_high=$(CROSSINGS_OUT)/ff_rc_high
+
+# the drawn divider's step at tt and ss_cold
+DIVIDER_STEP_OUT := build/divider_step
+
+.PHONY: divider-step
+
+divider-step: sequencer layout
+	rm -rf $(DIVIDER_STEP_OUT)
+	$(SIGNOFF) sim sweeps/divider_step.toml divider_step --corner tt,ss_cold -j 2 --out $(DIVIDER_STEP_OUT)
+
+# Threshold and hysteresis with the second stage's mirror copies offset by an
+# assumed VT gradient of 10 uV/um, rising towards the top of the floorplan. The
+# copies sit 11.4 um (XPD under XNB), 39 um (XPU under XPA) and 118 um (the
+# hysteresis units under the battery feeds) below their references.
+GRADIENT_OUT := build/gradient
+GRADIENT_SHIFTS := slodrop_stage2:GATE_NB=0.114 slodrop_stage2:GATE_PA=-0.39 slodrop_stage2:PBIAS=-1.18
+
+.PHONY: gradient
+
+gradient: sequencer layout
+	rm -rf $(GRADIENT_OUT)
+	$(SIGNOFF) sim $(CONFIG) threshold --corner tt --samples 0 --out $(GRADIENT_OUT)
+	$(PYTHON) scripts/gradient_shift.py $(GRADIENT_OUT)/spec/threshold/tt $(GRADIENT_OUT)/shifted $(GRADIENT_SHIFTS)
 
 # the delay at ss_cold with every drawn well's junction at its zero-bias value
 JUNCTIONS_OUT := build/junctions

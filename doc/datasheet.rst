@@ -581,14 +581,17 @@ These are from ``signoff sim signoff/slodrop.toml sequencer flow``
 Layout
 ------
 
-The comparator core is drawn, 58.5 by 84.0 um, with a common-centroid input
-quad (ABCD over DCBA between dummies), isolated p-wells in one deep n-well and
-a VSS guard ring. It is clean in Magic and KLayout DRC and matches its
-schematic in netgen. The divider, bias, second stage and output block are not
-drawn yet.
+All five analog blocks are drawn and placed as the chain is floorplanned: the
+comparator (58.5 by 85.7 um) with the second stage (87.2 by 50.8 um) under it
+and the output block (56.4 by 72.0 um) under that, the divider
+(173.1 by 238.1 um) on the left and the bias (76.2 by 111.4 um) on the right.
+The second stage's mirror copies sit in line under their references in the
+comparator. Each block is clean in Magic and KLayout DRC and matches its
+schematic in netgen, in its own configuration. The wiring between the blocks
+is capacitance from the floorplan's lengths.
 
-.. image:: comparator_layout.png
-   :alt: Comparator core layout
+.. image:: slodrop_layout.png
+   :alt: The five drawn blocks as floorplanned
 
 Unmet and open
 --------------

@@ -735,3 +735,122 @@ tt, study clones). At ss_cold the absent figure went from 0.013 to 0.012 V in
 the sign-off, far inside its 0.3 V. The CI run after both changes took 24
 minutes on a clean clone: 13.5 minutes of rows and 9.5 of faults, where the
 model bench under the trim fault is now the long pole.
+
+Drawn second stage and ``out2``
+-------------------------------
+
+The second stage is drawn by ``layout/slodrop_stage2.py`` (87.2 by 50.8 um)
+and placed under the comparator with the same x origin. Its pull row faces
+the comparator, with XPD1 and XPD2 centred under XNB, and XPU1 and XPU2 are
+centred under XPA in the push row below it. The copies have their references'
+finger shape (w=1.5 l=6 and w=0.5 l=6, poly vertical) and sit 2 um inside
+the VAON well. The ten hysteresis units and the keeper's feed are two rows of
+PBIAS units with a dummy at each end. The output detector's XDN sits beside
+the ``out2`` drains, so ``out2`` stays inside the block and ``det`` leaves it.
+
+The first drawing put 11.9 fF of wiring on ``out2``, and the delay at ss_cold
+went from 76.8 ns with the stage 2 schematic to 102.3 ns with its extraction
+(``signoff sim`` of the delay bench, ``build/lead/delay_ss_cold_schem`` and
+``build/lead/delay_ss_cold_s2``, the other blocks as schematics). Removing
+``out2``'s capacitors from the extracted netlist gave 81.6 ns and keeping only
+those gave 98.4 ns, so ``out2`` costs about 1.8 ns per fF at ss_cold and the
+rest of the stage's wiring about 5 ns. ``out2`` had its own metal2 track in the
+middle of two channels, 50 um long with signal tracks on both sides. It now
+takes the track nearest each row, with an empty track beyond it, and each
+pair of copies is one unit of two fingers on a shared drain, which halves
+their drain junctions and shortens the track. The extracted ``out2`` wiring is
+7.3 fF (2.9 fF to VSS, 1.9 fF to VAON, 0.5 fF to ``gate_nb``, 0.3 fF to
+``gate_pa`` and ``det``), and the delay at ss_cold is 88.7 ns
+(``build/lead/delay_ss_cold_s2b``). We keep a budget of 8 fF of wiring on
+``out2``.
+
+PBIAS kicked by the drawn second stage
+--------------------------------------
+
+With the second stage drawn, the start-up row failed at ss_cold with 1.28 to
+1.41 us, against 0.92 us on the schematics. The bias current dipped by about
+7% when VLOW fell, 1.25 us after PD. PBIAS drives about 1.5 pF of unit gates
+through its weak diode, and the drawing had put 2.7 fF from ``vlow_n``
+(a 3.1 V swing) and 6.0 fF from ``hyst`` beside PBIAS tracks. The PBIAS tracks
+now sit nearest the unit rows with VAON next to them, and in the push channel
+only static nets are beside them. ``vlow_n`` no longer couples to PBIAS, and
+``hyst`` couples 2.2 fF. Start-up at ss_cold is 0.77 us (``signoff sim`` of the
+startup bench, ``build/lead/startup_ss_cold``).
+
+Drawn divider
+-------------
+
+``layout/slodrop_divider.py`` draws the divider in one cell of 173 by 238 um.
+The 27 string units lie in three rows of nine. Each unit is eleven
+``res_high_po`` pieces in a serpentine at a 1.2 um pitch, and every row has a
+dummy piece at both ends. The upper and lower units are placed
+point-symmetrically about the two tapped units in the middle, so both sections
+share one centroid. The timer's 14 units have two rows of their own. C_top and
+C_bot are 7.7 um MIM units alternating in one row, with each metal3 plate on
+``top`` or VSS and the shared metal4 plates on ``tap4``. The tap switches and
+VDIV sit at the right edge, towards the comparator. Magic and KLayout DRC are
+clean and netgen matches 563 devices, the dummy pieces dropped, in ``signoff
+run signoff/divider.toml``.
+
+With the schematic's six C_top units (0.75 pF) the drawn divider was
+under-compensated. After a 1 ns VCORE step from 1.80 to 1.574 V, VDIV climbed
+to 7.0 mV above its final value within 100 ns at tt, and the delay at ss_cold
+was 104.5 ns (``build/h_divider/six``, with the bias and output block still
+schematics). The cause is wiring that the schematic did not carry: 75 fF from
+``tap4`` to the substrate and 4 to 27 fF on each joint between string units.
+With seven units (0.87 pF) VDIV stays between 6.5 and 0.3 mV below its final
+value over the first 100 ns at tt, and between 7.3 and 1.6 mV below it at
+ss_cold (``make divider-step``, the ``divider_step`` bench). An error below the
+final value trips early, and the 1.66 V shallow droop at ff_hot still does not
+trip (``build/h_divider/droop_ff_hot``). The timer's own wiring moved the
+precharge release at ss_cold from 0.93 to 1.05 us, so XCt is now 23 um
+(1.1 pF), which releases at 0.95 us (``build/h_divider/timer``).
+
+Drawn bias generator
+--------------------
+
+``layout/slodrop_bias.py`` draws the bias (76.2 by 111.4 um) as seven rows of
+units above a band that holds the resistor and the two MIMs. The K = 4 pair is
+one row, 2 2 1 2 2 with a dummy at each end. The loop mirror, the PBIAS diode
+units with the output detector's unit, and the NBIAS units each sit between
+dummies, and the VAON well holds the three PMOS rows 2 um beyond the ratioed
+devices. The resistor is 32 pieces of 18.70 um with a dummy piece at each end.
+Every ``res_high_po`` piece carries its own head, so the schematic lists the
+same 32 pieces, re-lengthed from two 316 um pieces for the same loop current
+(0.2504 uA at tt before and after, a bias-alone deck in ``build/h_bias``). The
+delay at ss_cold moved by less than 0.05 ns with it (75.42 against 75.46 ns,
+``signoff sim`` of the delay bench in ``build/h_bias``).
+
+The first drawing missed the start-up row at ss_cold with 1.39 us (``signoff
+run signoff/bias.toml``). The wiring added about 30 fF on ``sloop`` and 30 to
+40 fF on ``nbl`` and ``pbl``, so the start-up kick stayed on longer and the
+loop overshot. Removing the extracted capacitors net by net was worth 0.16 us
+for ``sloop`` and 0.16 us for the loop nodes. A smaller XCsloop pushed the 1 us
+VAON ramp to 1.22 us, because that capacitor holds ``sloop`` low during a ramp,
+so XMpl went from w=1 to w=2 instead, and the loop detector trips earlier. The
+drawn bias then starts in 0.91, 1.09 and 0.81 us at tt, ss_cold and ff_hot in
+its own configuration.
+
+Drawn output block
+------------------
+
+``layout/slodrop_output.py`` draws the output block (56.4 by 72.0 um) in six
+rows of units inside a VSS ring. DET, VLOW, PBIAS, PD and BIAS_OK reach the top
+edge, towards the second stage, and RST_N, SEQ_RST_N, READY and VCORE the
+bottom edge. The sequencer reset's pull-up XQRP sits in its own 2.8 by 2.0 um
+n-well on VCORE, 3.76 um from the VAON well (the rule asks 2.0 um), inside a
+p-tap guard ring on VSS at 0.63 um. The ready pull-ups XRU1 and XRU2 are PBIAS
+units with the bias's finger shape and orientation, between dummies, 2 um
+inside their well. XVP and XVN are single 20 um fingers.
+
+The first drawing put the Schmitt trigger between two tall channels, which gave
+DET 6.2 fF of wire. DET costs about 0.15 ns per fF at ss_cold and VLOW 0.04 ns.
+The Schmitt trigger now sits at the top edge with its PMOS in a small VAON well
+beside the NMOS, DET takes the track nearest that row, and static nets
+separate the DET, VLOW and RST_N tracks, which switch in opposite directions.
+DET is now 3.6 fF. In the same drawing the RST_N strap ran beside the ``pd_n``
+strap, which follows VAON in a ramp, and took about 4 fF of coupling. That
+raised the absent figure to 0.043 and 0.054 V at tt and ss_cold, against
+0.011 V with RST_N's capacitors removed. RST_N now runs down the block's right
+side, and the absent figures are 0.024, 0.029 and 0.014 V at tt, ss_cold and
+ff_hot (``signoff run signoff/output.toml``).

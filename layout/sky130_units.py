@@ -70,7 +70,7 @@ class Unit:
     A tied unit (a dummy) takes every pin upwards.
     """
 
-    def __init__(self, kind, w, l, fingers, gate_up, tied=False, own_well=False, tap=True):
+    def __init__(self, kind, w, l, fingers, gate_up, tied=False, own_well=False, tap=True, well_margin=None):
         self.kind, self.w, self.l, self.fingers = kind, w, l, fingers
         self.shapes, self.pins = Shapes(), []
         s = self.shapes
@@ -85,7 +85,7 @@ class Unit:
             s.add(TAP, tap_x - TAP_W / 2, 0, tap_x + TAP_W / 2, w)
             s.add(tap_implant, tap_x - TAP_W / 2 - 0.125, -0.125, -0.2, w + 0.125)
         if own_well:
-            margin = LV_WELL if kind == "pfet" else MV_WELL
+            margin = well_margin or (LV_WELL if kind == "pfet" else MV_WELL)
             s.add(NWELL, left - margin, -margin, width + margin, w + margin)
         self.active = (left, 0, width, w)
 

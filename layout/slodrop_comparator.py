@@ -22,6 +22,7 @@ FEED_ORDER = "ABBAAB"
 LOAD_W, LOAD_L, LOAD_FINGERS = 20, 1, 4                  # XLA XLB
 DIODE_W, DIODE_L = 1.5, 6                                # XNA XNB XFN
 FOLD_W, FOLD_L = 0.5, 6                                  # XPA
+MIRROR_WELL = 2.0        # n-well beyond XPA and the battery feeds, which the second stage's copies match
 CLAMP_W, CLAMP_L = 1, 0.5                                # XSA XSB XSC XSD
 
 
@@ -58,11 +59,18 @@ def cascode_row():
     follower = unit("mvpfet", FOLLOWER_CASCODE_W, FOLLOWER_CASCODE_L, FOLLOWER_CASCODE_FINGERS, gate_up=False,
                     own_well=True)
     drain = unit("mvpfet", DRAIN_CASCODE_W, DRAIN_CASCODE_L, DRAIN_CASCODE_FINGERS, gate_up=False, own_well=True)
-    fold = unit("mvpfet", FOLD_W, FOLD_L, 1, gate_up=False, own_well=True)
-    return row([(follower, nets("VSS", "VSS", "sink_a")), (drain, nets("diode_a", "VSS", "drain_a")),
-                (fold, nets("GATE_PA", "GATE_PA", "VAON")),
-                (drain, nets("GATE_NB", "VSS", "drain_b")), (follower, nets("VSS", "VSS", "sink_b"))],
-               2 * MV_WELL + MV_WELL_SPACE, False)
+    fold = unit("mvpfet", FOLD_W, FOLD_L, 1, gate_up=False, own_well=True, well_margin=MIRROR_WELL)
+    placed = row([(follower, nets("VSS", "VSS", "sink_a")), (drain, nets("diode_a", "VSS", "drain_a")),
+                  (fold, nets("GATE_PA", "GATE_PA", "VAON")),
+                  (drain, nets("GATE_NB", "VSS", "drain_b")), (follower, nets("VSS", "VSS", "sink_b"))],
+                 2 * MV_WELL + MV_WELL_SPACE, False)
+
+    # room for XPA's wider well, with XPA itself left in place
+    for one in placed[:2]:
+        one.x = snap(one.x - (MIRROR_WELL - MV_WELL))
+    for one in placed[3:]:
+        one.x = snap(one.x + (MIRROR_WELL - MV_WELL))
+    return placed
 
 
 def quad_rows():
@@ -187,7 +195,7 @@ def draw(path):
     well = (min(min(one.active()[0] for one in vaon_rows) - MV_WELL, deep[0] - DEEP_RING),
             deep[1] - DEEP_RING,
             max(max(one.active()[2] for one in vaon_rows) + MV_WELL, deep[2] + DEEP_RING),
-            max(one.active()[3] for one in rows["feeds"]) + MV_WELL)
+            max(one.active()[3] for one in rows["feeds"]) + MIRROR_WELL)
     big_well = db.Region(box(*well))
     for hole in holes:
         big_well -= db.Region(box(*hole))

@@ -134,20 +134,35 @@ nothing.
 
 ## Layout
 
-The comparator core is drawn, 58.5 by 84.0 um. Its input quad is two rows of
-two units per device, ABCD over DCBA between dummies, each unit in its own
-n-well; the stacks' NMOS sit in isolated p-wells in one deep n-well, and a VSS
-ring surrounds the block. `make layout` draws `build/layout/slodrop_comparator.gds`
-with `layout/slodrop_comparator.py`. The picture below is generated from that
-GDS by `make png` (`layout/plot_layout.py`) and is not edited by hand.
+All five analog blocks are drawn, each by its own short `klayout.db` script
+under `layout/`, with the shared transistor unit in `layout/sky130_units.py`
+and the `res_high_po` piece and MIM unit in `layout/sky130_passives.py`.
 
-![Comparator core layout](doc/comparator_layout.png)
+| Block | Script | Size (um) | Matching |
+|---|---|---|---|
+| Comparator | `layout/slodrop_comparator.py` | 58.5 x 85.7 | input quad ABCD over DCBA between dummies, each unit in its own n-well; stacks in isolated p-wells in one deep n-well |
+| Divider | `layout/slodrop_divider.py` | 173.1 x 238.1 | upper and lower string units point-symmetric about the tapped units, dummy pieces at every row end; C_top and C_bot as alternating 7.7 um MIM units |
+| Bias | `layout/slodrop_bias.py` | 76.2 x 111.4 | K = 4 pair 2 2 1 2 2; mirror units in rows between dummies; 32 resistor pieces with a dummy at each end |
+| Second stage | `layout/slodrop_stage2.py` | 87.2 x 50.8 | mirror copies under their comparator references, same finger shape and 2 um well enclosure; PBIAS units in rows between dummies |
+| Output | `layout/slodrop_output.py` | 56.4 x 72.0 | the VCORE pull-up's n-well apart from the VAON wells inside a guard ring |
 
-`signoff/comparator.toml` runs Magic and KLayout DRC, netgen LVS, a
-capacitance-only extraction and the delay row on the extracted core, and
-`signoff/slodrop.toml` simulates that extraction in every bench of the
-detector. The other four analog blocks are not drawn yet and are simulated as
-schematics with estimated wire loads.
+`make layout` draws the five GDS files into `build/layout/` and places them
+side by side as the chain is floorplanned (`layout/slodrop_floorplan.py`,
+which also prints each inter-block net's length). The picture below is
+generated from that placement by `make png` (`layout/plot_layout.py`) and is
+not edited by hand. The blocks are placed, not wired to each other: the wiring
+between them is in `spice/slodrop_analog.spice` as capacitance from the
+floorplan's lengths.
+
+![The five drawn blocks as floorplanned](doc/slodrop_layout.png)
+
+Each block has its own configuration of kind `analog` (`signoff/NAME.toml`),
+which runs Magic and KLayout DRC, netgen LVS, a capacitance-only extraction and
+the specification's row on that block extracted: the comparator the delay, the
+divider the threshold, the bias the start-up, the second stage the hysteresis
+and the output block the absent figure. `signoff/slodrop.toml` simulates all
+five extractions in every bench of the detector. Only the sequencer, a
+generated standard-cell netlist, is simulated from its netlist.
 
 ## Using it
 
