@@ -263,3 +263,101 @@ def ring(add, outer):
         contact_column(add, a, b + t + 0.3, c, d - t - 0.3)
     for a, b, c, d in sides:
         add(MET1, a, b, c, d)
+
+
+def place(add, placed):
+    """Every unit's shapes where it is placed."""
+    for one in placed:
+        for layer, x1, y1, x2, y2 in one.unit.shapes.boxes:
+            (a, b), (c, d) = one.map(x1, y1), one.map(x2, y2)
+            add(layer, a, b, c, d)
+
+
+def riser(add, x, y, track):
+    """Metal1 from a pin at (x, y) to its track, and the via onto it."""
+    end = track + 0.16 if track > y else track - 0.16
+    add(MET1, x - STRIP / 2, y, x + STRIP / 2, end)
+    add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
+
+
+def track(add, net, y, xs, strap_x, ring_x):
+    """A metal2 track over xs, on to the net's strap, and for VSS to both sides of the ring."""
+    if net in strap_x:
+        xs = xs + [strap_x[net]]
+        add(VIA2, strap_x[net] - 0.1, y - 0.1, strap_x[net] + 0.1, y + 0.1)
+    if net == "VSS":
+        xs = xs + list(ring_x)
+        for x in ring_x:
+            add(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    add(MET2, min(xs) - 0.3, y - TRACK_W / 2, max(xs) + 0.3, y + TRACK_W / 2)
+
+
+def strap_spans(channels, strap_x):
+    """Each strap's x and the lowest and highest track that it joins."""
+    for net, x in strap_x.items():
+        tracks = [one.tracks[net] for one in channels if net in one.tracks]
+        yield net, x, min(tracks) - 0.2, max(tracks) + 0.2
+
+
+def wire(add, channels, strap_x, ring_x, edges=()):
+    """Risers, tracks and metal3 straps. A Rail's track takes a via down at its strap; edges are reached by straps only."""
+    for one in channels:
+        reach = defaultdict(list)
+        for net, x, y in one.risers:
+            riser(add, x, y, one.tracks[net])
+            reach[net].append(x)
+        for net, y in one.tracks.items():
+            track(add, net, y, reach[net], strap_x, ring_x)
+            if isinstance(one, Rail):
+                add(VIA1, strap_x[net] - 0.075, y - 0.075, strap_x[net] + 0.075, y + 0.075)
+    for net, x, low, high in strap_spans(list(channels) + list(edges), strap_x):
+        add(MET3, x - STRAP_W / 2, low, x + STRAP_W / 2, high)
+
+
+def channel_labels(channels, ports, labels):
+    """A label for each port not labelled yet, on its first track at its first riser."""
+    for one in channels:
+        for net, y in one.tracks.items():
+            if net in ports and net not in labels:
+                labels[net] = (MET2, next(x for n, x, _ in one.risers if n == net), y)
+    return labels
+
+
+def write(path, name, shapes, labels, regions=None):
+    """The shapes merged layer by layer, extra regions added, and port labels, as one cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    merged = defaultdict(db.Region)
+    for layer, x1, y1, x2, y2 in shapes.boxes:
+        merged[layer].insert(box(x1, y1, x2, y2))
+    for layer, region in (regions or {}).items():
+        merged[layer] += region
+    for layer, region in merged.items():
+        top.shapes(layout.layer(*layer)).insert(region.merged())
+    for net, (layer, x, y) in labels.items():
+        top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(net, db.Trans(nm(x), nm(y))))
+    layout.write(path)
+    bbox = top.dbbox()
+    print(f"{name}: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.area():.0f} um2")
+
+
+def level(placed, low):
+    """A row's units at one height, its lowest shape at low; returns the row's highest point."""
+    base = snap(low - min(one.low - one.y for one in placed))
+    for one in placed:
+        one.y = base
+    return max(one.high for one in placed)
+
+
+def guard_ring(add, x1, y1, x2, y2, implant):
+    """A tap ring of TAP_W, li only along its top and bottom so that risers can cross them; returns its sides."""
+    sides = [(x1, y1, x2, y1 + TAP_W), (x1, y2 - TAP_W, x2, y2), (x1, y1, x1 + TAP_W, y2), (x2 - TAP_W, y1, x2, y2)]
+    for a, b, c, d in sides:
+        add(TAP, a, b, c, d)
+        add(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+    for a, b, c, d in sides[:2]:
+        contact_row(add, a + TAP_W + 0.2, b, c - TAP_W - 0.2, d, metal=False)
+    for a, b, c, d in sides[2:]:
+        contact_column(add, a, b, c, d)
+    return sides

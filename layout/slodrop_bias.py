@@ -1,12 +1,10 @@
 """Slodrop bias generator on klayout.db: python3 layout/slodrop_bias.py OUT.gds"""
 import sys
-from collections import defaultdict
-
-import klayout.db as db
 
 from sky130_passives import MET4, RES_SPACE, RES_W, VIA3, mim, res_extent, res_implants, resistor
-from sky130_units import (HVI, MET1, MET2, MET3, NWELL, RING_W, ROW_GAP, STRAP_PITCH, STRAP_W, STRIP, TEXT,
-                          TRACK_MARGIN, TRACK_W, VIA1, VIA2, Channel, Shapes, Unit, box, nm, ring, row, snap, straps)
+from sky130_units import (HVI, MET1, MET2, MET3, NWELL, RING_W, ROW_GAP, STRAP_PITCH, STRAP_W, STRIP, TRACK_MARGIN,
+                          TRACK_W, VIA1, VIA2, Channel, Shapes, Unit, level, place, ring, row, snap, strap_spans,
+                          straps, wire, write)
 
 # Device sizes in um, as in spice/slodrop_bias.spice
 PIECES, PIECE_L = 32, 18.70      # XRs1-32
@@ -187,11 +185,7 @@ def draw(path):
         return min(values) if side < 2 else max(values)
 
     def place_row(name, low):
-        placed = rows[name]
-        base = snap(low - min(one.low - one.y for one in placed))
-        for one in placed:
-            one.y = base
-        return max(one.high for one in placed)
+        return level(rows[name], low)
 
     def channel(placed, direction, low):
         one = WideChannel(placed, direction, ORDER)
@@ -250,11 +244,7 @@ def draw(path):
     plate = (min(p[0] for p in plates), plates[0][1], max(p[2] for p in plates), plates[0][3])
     add(MET3, *plate)
 
-    # devices
-    for one in everything:
-        for layer, x1, y1, x2, y2 in one.unit.shapes.boxes:
-            (a, b), (c, d) = one.map(x1, y1), one.map(x2, y2)
-            add(layer, a, b, c, d)
+    place(add, everything)
 
     # Top plates reach their nets' straps on metal4, which adds little capacitance. Each runs up from its
     # capacitor to the net's lowest track and across to a via on the strap.
@@ -282,28 +272,10 @@ def draw(path):
         add(VIA2, x, tie[1] + 0.1, x + 0.2, tie[1] + 0.3)
         add(VIA1, x + 0.025, tie[1] + 0.125, x + 0.175, tie[1] + 0.275)
 
-    # risers, tracks and straps
-    for one in channels:
-        for net, x, y0 in one.risers:
-            track = one.tracks[net]
-            end = track + 0.16 if track > y0 else track - 0.16
-            add(MET1, x - STRIP / 2, y0, x + STRIP / 2, end)
-            add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
-        for net, track in one.tracks.items():
-            xs = [x for n, x, _ in one.risers if n == net]
-            if net in strap_x:
-                xs = xs + [strap_x[net]]
-                add(VIA2, strap_x[net] - 0.1, track - 0.1, strap_x[net] + 0.1, track + 0.1)
-            if net == "VSS":
-                xs = xs + list(ring_x)
-                for x in ring_x:
-                    add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
-            add(MET2, min(xs) - 0.3, track - TRACK_W / 2, max(xs) + 0.3, track + TRACK_W / 2)
-    for net, x in strap_x.items():
-        tracks = [one.tracks[net] for one in channels if net in one.tracks]
-        add(MET3, x - STRAP_W / 2, min(tracks) - 0.2, x + STRAP_W / 2, max(tracks) + 0.2)
+    wire(add, channels, strap_x, ring_x)
+    for net, x, low, high in strap_spans(channels, strap_x):
         if x + STRAP_W / 2 > plate[0] - PLATE_SPACE:
-            assert min(tracks) - 0.2 > plate[3] + PLATE_SPACE, f"the {net} strap is too close to the capacitors"
+            assert low > plate[3] + PLATE_SPACE, f"the {net} strap is too close to the capacitors"
 
     # PBIAS, NBIAS and BIAS_OK leave on the left edge, on their lowest track
     labels = {"VSS": (MET1, 0, ring_bottom + RING_W / 2)}
@@ -315,12 +287,12 @@ def draw(path):
         labels[net] = (MET2, outer[0] + 0.3, track)
 
     # VAON and PD on tracks along the top edge, reached by their straps
+    spans = {net: (low, high) for net, _, low, high in strap_spans(channels, strap_x)}
     for net, track in top_tracks.items():
         x = strap_x[net]
-        reach = max(one.tracks[net] for one in channels if net in one.tracks) + 0.2
+        reach = spans[net][1]
         for other, other_x in strap_x.items():
-            low = min(one.tracks[other] for one in channels if other in one.tracks) - 0.2
-            high = max(one.tracks[other] for one in channels if other in one.tracks) + 0.2
+            low, high = spans[other]
             clear = other == net or abs(other_x - x) >= STRAP_PITCH or high < reach or low > track + 0.2
             assert clear, f"the {net} strap can't reach the top edge past {other}"
         add(MET3, x - STRAP_W / 2, reach - 0.2, x + STRAP_W / 2, track + 0.2)
@@ -328,20 +300,7 @@ def draw(path):
         add(MET2, outer[0] + 0.3, track - TRACK_W / 2, outer[2] - 0.3, track + TRACK_W / 2)
         labels[net] = (MET2, x, track)
 
-    # write
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("slodrop_bias")
-    regions = defaultdict(db.Region)
-    for layer, x1, y1, x2, y2 in shapes.boxes:
-        regions[layer].insert(box(x1, y1, x2, y2))
-    for layer, region in regions.items():
-        top.shapes(layout.layer(*layer)).insert(region.merged())
-    for net, (layer, x, y) in labels.items():
-        top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(net, db.Trans(nm(x), nm(y))))
-    layout.write(path)
-    bbox = top.dbbox()
-    print(f"slodrop_bias: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.area():.0f} um2")
+    write(path, "slodrop_bias", shapes, labels)
 
 
 if __name__ == "__main__":

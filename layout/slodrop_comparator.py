@@ -1,14 +1,12 @@
 """Slodrop comparator core on klayout.db: python3 layout/slodrop_comparator.py OUT.gds"""
 import sys
-from collections import defaultdict
 
 import klayout.db as db
 
 from sky130_units import (DEEP_ENCLOSURE, DEEP_RING, DEEP_TO_WELL, DNWELL, GUARD_GAP, HOLE_MARGIN, HOLE_SPACE, HVI,
-                          LV_WELL, LV_WELL_SPACE, MET1, MET2, MET3, MV_WELL, MV_WELL_SPACE, NSDM, NWELL, RING_W,
-                          ROW_GAP, STRAP_PITCH, STRAP_W, STRIP, Shapes, TAP, TAP_W, TEXT, TRACK_MARGIN, TRACK_PITCH,
-                          TRACK_W, Channel, Rail, Unit, VIA1, VIA2, box, contact_column, contact_row, nm, ring, row, snap,
-                          straps)
+                          LV_WELL, LV_WELL_SPACE, MET1, MV_WELL, MV_WELL_SPACE, NSDM, NWELL, RING_W, ROW_GAP, STRIP,
+                          TAP, TAP_W, Channel, Rail, Shapes, Unit, box, channel_labels, contact_row, guard_ring, level,
+                          place, ring, row, snap, straps, wire, write)
 
 # Device sizes in um, as in spice/slodrop_comparator.spice
 INPUT_W, INPUT_L = 60, 0.84           # M1 M2 MB1 MB2
@@ -128,11 +126,7 @@ def draw(path):
     y += RING_W + 1.0
 
     def place_row(name, low):
-        placed = rows[name]
-        base = snap(low - min(one.low - one.y for one in placed))
-        for one in placed:
-            one.y = base
-        return max(one.high for one in placed)
+        return level(rows[name], low)
 
     def channel(name, direction, low):
         one = Channel(rows[name], direction, ORDER)
@@ -183,12 +177,7 @@ def draw(path):
     ring_x = ring_inner + RING_W / 2
     strap_x = straps(channels, ORDER)
 
-    # devices
-    for placed in rows.values():
-        for one in placed:
-            for layer, x1, y1, x2, y2 in one.unit.shapes.boxes:
-                (a, b), (c, d) = one.map(x1, y1), one.map(x2, y2)
-                add(layer, a, b, c, d)
+    place(add, [one for placed in rows.values() for one in placed])
 
     # wells and the thick-oxide marker
     vaon_rows = rows["loads"] + rows["feeds"]
@@ -216,14 +205,7 @@ def draw(path):
     # VAON guard ring between the p-wells and the deep n-well's edge, on li where the stack risers cross it
     x1, y1 = min(h[0] for h in holes) - GUARD_GAP - TAP_W, min(h[1] for h in holes) - GUARD_GAP - TAP_W
     x2, y2 = max(h[2] for h in holes) + GUARD_GAP + TAP_W, max(h[3] for h in holes) + GUARD_GAP + TAP_W
-    sides = [(x1, y1, x2, y1 + TAP_W), (x1, y2 - TAP_W, x2, y2), (x1, y1, x1 + TAP_W, y2), (x2 - TAP_W, y1, x2, y2)]
-    for a, b, c, d in sides:
-        add(TAP, a, b, c, d)
-        add(NSDM, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
-    for a, b, c, d in sides[:2]:
-        contact_row(add, a + TAP_W + 0.2, b, c - TAP_W - 0.2, d, metal=False)
-    for a, b, c, d in sides[2:]:
-        contact_column(add, a, b, c, d)
+    for a, b, c, d in guard_ring(add, x1, y1, x2, y2, NSDM)[2:]:
         add(MET1, a - 0.05, b, c + 0.05, low + 0.1)
 
     # guard ring on VSS
@@ -231,30 +213,7 @@ def draw(path):
     ring(add, outer)
     rails["VSS"] = (outer[1], outer[1] + RING_W)
 
-    # risers and tracks
-    for one in channels:
-        reach = defaultdict(list)
-        for net, x, y0 in one.risers:
-            track = one.tracks[net]
-            end = track + 0.16 if track > y0 else track - 0.16
-            add(MET1, x - STRIP / 2, y0, x + STRIP / 2, end)
-            add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
-            reach[net].append(x)
-        for net, track in one.tracks.items():
-            xs = reach[net]
-            if net in strap_x:
-                xs = xs + [strap_x[net]]
-                add(VIA2, strap_x[net] - 0.1, track - 0.1, strap_x[net] + 0.1, track + 0.1)
-            if net == "VSS":
-                xs = xs + [-ring_x, ring_x]
-                for x in (-ring_x, ring_x):
-                    add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
-            add(MET2, min(xs) - 0.3, track - TRACK_W / 2, max(xs) + 0.3, track + TRACK_W / 2)
-            if isinstance(one, Rail):
-                add(VIA1, strap_x[net] - 0.075, track - 0.075, strap_x[net] + 0.075, track + 0.075)
-    for net, x in strap_x.items():
-        tracks = [one.tracks[net] for one in channels if net in one.tracks]
-        add(MET3, x - STRAP_W / 2, min(tracks) - 0.2, x + STRAP_W / 2, max(tracks) + 0.2)
+    wire(add, channels, strap_x, (-ring_x, ring_x))
 
     # risers into the rails
     for name, rail in (("nmos", "VSS"), ("loads", "VAON"), ("feeds", "VAON")):
@@ -264,29 +223,8 @@ def draw(path):
                 if net == rail and (d == -1 if y0 > high else d == 1):
                     add(MET1, x - STRIP / 2, y0, x + STRIP / 2, high - 0.1 if y0 > high else low + 0.1)
 
-    # write
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("slodrop_comparator")
-    regions = defaultdict(db.Region)
-    for layer, x1, y1, x2, y2 in shapes.boxes:
-        regions[layer].insert(box(x1, y1, x2, y2))
-    regions[NWELL] += big_well
-    for layer, region in regions.items():
-        top.shapes(layout.layer(*layer)).insert(region.merged())
-
-    # port labels
     labels = {"VAON": (MET1, 0, sum(rails["VAON"]) / 2), "VSS": (MET1, 0, sum(rails["VSS"]) / 2)}
-    for one in channels:
-        for net, track in one.tracks.items():
-            if net in PORTS and net not in labels:
-                xs = [x for n, x, _ in one.risers if n == net]
-                labels[net] = (MET2, xs[0], track)
-    for net, (layer, x, y) in labels.items():
-        top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(net, db.Trans(nm(x), nm(y))))
-    layout.write(path)
-    bbox = top.dbbox()
-    print(f"slodrop_comparator: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.area():.0f} um2")
+    write(path, "slodrop_comparator", shapes, channel_labels(channels, PORTS, labels), {NWELL: big_well})
 
 
 if __name__ == "__main__":

@@ -2,12 +2,10 @@
 import sys
 from collections import defaultdict
 
-import klayout.db as db
-
 from sky130_passives import MET4, PAD_W, RES_SPACE, RES_W, SLOT, VIA3, mim, res_extent, res_implants, resistor
-from sky130_units import (HVI, MET1, MET2, MET3, MV_WELL, MV_WELL_SPACE, NWELL, RING_W, ROW_GAP, STRAP_W,
-                          STRIP, TEXT, TRACK_MARGIN, TRACK_PITCH, TRACK_W, VIA1, VIA2, Channel, Shapes, Unit, box, nm,
-                          ring, row, snap, straps)
+from sky130_units import (HVI, MET1, MET2, MET3, MV_WELL, MV_WELL_SPACE, NWELL, RING_W, ROW_GAP, STRAP_W, TRACK_MARGIN,
+                          TRACK_PITCH, VIA2, Channel, Shapes, Unit, place, ring, riser, row, snap, strap_spans, straps,
+                          track, write)
 
 # String pieces and capacitors, as in spice/slodrop_divider.spice
 PIECE_L = 7.5
@@ -287,16 +285,13 @@ def draw(path):
     for x in finger_x.values():
         add(VIA3, x - 0.1, via_y - 0.1, x + 0.1, via_y + 0.1)
     for net, x in cap_channel.fingers:
-        track = cap_channel.tracks[net]
-        add(MET3, x - FINGER_W / 2, track - 0.2, x + FINGER_W / 2, via_y + 0.3 if net in finger_x else cap_y)
+        level = cap_channel.tracks[net]
+        add(MET3, x - FINGER_W / 2, level - 0.2, x + FINGER_W / 2, via_y + 0.3 if net in finger_x else cap_y)
 
     # devices
     for one in timer_rows + string_rows:
         one.draw(add)
-    for one in nmos + pmos:
-        for layer, x1, y1, x2, y2 in one.unit.shapes.boxes:
-            (a, b), (c, d) = one.map(x1, y1), one.map(x2, y2)
-            add(layer, a, b, c, d)
+    place(add, nmos + pmos)
 
     # wells: VCORE under XMtop, VAON under the rest
     switch, logic = pmos[0], pmos[1:]
@@ -319,54 +314,27 @@ def draw(path):
         reach = defaultdict(list)
         if isinstance(one, Fingers):
             for net, x in one.fingers:
-                track = one.tracks[net]
-                add(VIA2, x - 0.1, track - 0.1, x + 0.1, track + 0.1)
+                y = one.tracks[net]
+                add(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
                 reach[net].append(x)
         else:
-            for net, x, y0 in one.risers:
-                track = one.tracks[net]
-                end = track + 0.16 if track > y0 else track - 0.16
-                add(MET1, x - STRIP / 2, y0, x + STRIP / 2, end)
-                add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
+            for net, x, y in one.risers:
+                riser(add, x, y, one.tracks[net])
                 reach[net].append(x)
-        for net, track in one.tracks.items():
+        for net, y in one.tracks.items():
             xs = reach[net]
-            if net in strap_x:
-                xs = xs + [strap_x[net]]
-                add(VIA2, strap_x[net] - 0.1, track - 0.1, strap_x[net] + 0.1, track + 0.1)
-            if net == "VSS":
-                xs = xs + list(ring_x)
-                for x in ring_x:
-                    add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
-            if net in LEFT_PORTS and net not in ends:
-                xs = xs + [outer[0] + 0.2]
-                ends[net] = (outer[0] + 0.2, track)
-            if net in RIGHT_PORTS and net not in ends:
-                xs = xs + [outer[2] - 0.2]
-                ends[net] = (outer[2] - 0.2, track)
-            add(MET2, min(xs) - 0.3, track - TRACK_W / 2, max(xs) + 0.3, track + TRACK_W / 2)
-    for net, x in strap_x.items():
-        tracks = [one.tracks[net] for one in channels if net in one.tracks]
-        add(MET3, x - STRAP_W / 2, min(tracks) - 0.2, x + STRAP_W / 2, max(tracks) + 0.2)
-
-    # write
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("slodrop_divider")
-    regions = defaultdict(db.Region)
-    for layer, x1, y1, x2, y2 in shapes.boxes:
-        regions[layer].insert(box(x1, y1, x2, y2))
-    for layer, region in regions.items():
-        top.shapes(layout.layer(*layer)).insert(region.merged())
+            for ports, x in ((LEFT_PORTS, outer[0] + 0.2), (RIGHT_PORTS, outer[2] - 0.2)):
+                if net in ports and net not in ends:
+                    xs = xs + [x]
+                    ends[net] = (x, y)
+            track(add, net, y, xs, strap_x, ring_x)
+    for net, x, low, high in strap_spans(channels, strap_x):
+        add(MET3, x - STRAP_W / 2, low, x + STRAP_W / 2, high)
 
     # port labels, on metal2 at the block's edges and VSS on the ring
     labels = {net: (MET2, x, y) for net, (x, y) in ends.items()}
     labels["VSS"] = (MET1, 0, ring_bottom + RING_W / 2)
-    for net, (layer, x, y) in labels.items():
-        top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(net, db.Trans(nm(x), nm(y))))
-    layout.write(path)
-    bbox = top.dbbox()
-    print(f"slodrop_divider: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.area():.0f} um2")
+    write(path, "slodrop_divider", shapes, labels)
 
 
 if __name__ == "__main__":

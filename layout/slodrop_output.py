@@ -1,12 +1,8 @@
 """Slodrop output block on klayout.db: python3 layout/slodrop_output.py OUT.gds"""
 import sys
-from collections import defaultdict
-
-import klayout.db as db
 
 from sky130_units import (GUARD_GAP, HVI, MET1, MET2, MET3, MV_WELL, MV_WELL_SPACE, NWELL, PSDM, RING_W, ROW_GAP,
-                          STRAP_W, STRIP, TAP, TAP_W, TEXT, TRACK_W, VIA1, VIA2, Channel, Shapes, Unit, box,
-                          contact_column, contact_row, nm, ring, row, snap, straps)
+                          TAP_W, Channel, Shapes, Unit, guard_ring, level, place, ring, row, snap, straps, wire, write)
 
 # Device sizes in um, as in spice/slodrop_output.spice
 UNIT_W, UNIT_L = 4, 8              # XRU1 XRU2, PBIAS units
@@ -160,11 +156,7 @@ def draw(path):
     channels = []
 
     def place_row(name, low):
-        placed = rows[name]
-        base = snap(low - min(one.low - one.y for one in placed))
-        for one in placed:
-            one.y = base
-        return max(one.high for one in placed)
+        return level(rows[name], low)
 
     def channel(name, direction, low, order=ORDER):
         one = Channel(rows[name], direction, order)
@@ -233,14 +225,7 @@ def draw(path):
 
     # guard ring on VSS around the VCORE well, li where XQRP's risers cross it
     x1, y1, x2, y2 = guard
-    sides = [(x1, y1, x2, y1 + TAP_W), (x1, y2 - TAP_W, x2, y2), (x1, y1, x1 + TAP_W, y2), (x2 - TAP_W, y1, x2, y2)]
-    for a, b, c, d in sides:
-        add(TAP, a, b, c, d)
-        add(PSDM, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
-    for a, b, c, d in sides[:2]:
-        contact_row(add, a + TAP_W + 0.2, b, c - TAP_W - 0.2, d, metal=False)
-    for a, b, c, d in sides[2:]:
-        contact_column(add, a, b, c, d)
+    guard_ring(add, x1, y1, x2, y2, PSDM)
     middle = snap((y1 + y2) / 2)
     add(MET1, ring_x[0], middle - 0.2, x1 + TAP_W, middle + 0.2)
 
@@ -252,44 +237,8 @@ def draw(path):
     rst_x = snap(max(extent(rows[name], 2) for name in ("bottom", "units", "middle", "top_p", "top_n")) + 1.0)
     strap_x = straps([Moved(one, "RST_N", rst_x) for one in channels] + [top_edge, bottom_edge], ORDER)
 
-    # devices
-    for one in everything:
-        for layer, x1, y1, x2, y2 in one.unit.shapes.boxes:
-            (a, b), (c, d) = one.map(x1, y1), one.map(x2, y2)
-            add(layer, a, b, c, d)
-
-    # risers, tracks and straps
-    for one in channels:
-        reach = defaultdict(list)
-        for net, x, y0 in one.risers:
-            track = one.tracks[net]
-            end = track + 0.16 if track > y0 else track - 0.16
-            add(MET1, x - STRIP / 2, y0, x + STRIP / 2, end)
-            add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
-            reach[net].append(x)
-        for net, track in one.tracks.items():
-            xs = reach[net]
-            if net in strap_x:
-                xs = xs + [strap_x[net]]
-                add(VIA2, strap_x[net] - 0.1, track - 0.1, strap_x[net] + 0.1, track + 0.1)
-            if net == "VSS":
-                xs = xs + list(ring_x)
-                for x in ring_x:
-                    add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
-            add(MET2, min(xs) - 0.3, track - TRACK_W / 2, max(xs) + 0.3, track + TRACK_W / 2)
-    for net, x in strap_x.items():
-        tracks = [one.tracks[net] for one in channels + [top_edge, bottom_edge] if net in one.tracks]
-        add(MET3, x - STRAP_W / 2, min(tracks) - 0.2, x + STRAP_W / 2, max(tracks) + 0.2)
-
-    # write
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("slodrop_output")
-    regions = defaultdict(db.Region)
-    for layer, x1, y1, x2, y2 in shapes.boxes:
-        regions[layer].insert(box(x1, y1, x2, y2))
-    for layer, region in regions.items():
-        top.shapes(layout.layer(*layer)).insert(region.merged())
+    place(add, everything)
+    wire(add, channels, strap_x, ring_x, [top_edge, bottom_edge])
 
     # port labels: VSS on the ring, VAON on a track, the rest at the edges
     labels = {"VSS": (MET1, 0, ring_bottom + RING_W / 2)}
@@ -299,11 +248,7 @@ def draw(path):
         labels[net] = (MET3, strap_x[net], ring_bottom + 0.3)
     vaon = next(one for one in channels if "VAON" in one.tracks)
     labels["VAON"] = (MET2, next(x for n, x, _ in vaon.risers if n == "VAON"), vaon.tracks["VAON"])
-    for net, (layer, x, y) in labels.items():
-        top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(net, db.Trans(nm(x), nm(y))))
-    layout.write(path)
-    bbox = top.dbbox()
-    print(f"slodrop_output: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.area():.0f} um2")
+    write(path, "slodrop_output", shapes, labels)
 
 
 if __name__ == "__main__":

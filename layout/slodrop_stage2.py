@@ -1,11 +1,8 @@
 """Slodrop second stage on klayout.db: python3 layout/slodrop_stage2.py OUT.gds"""
 import sys
-from collections import defaultdict
 
-import klayout.db as db
-
-from sky130_units import (HVI, MET1, MET2, MET3, MV_WELL, MV_WELL_SPACE, NWELL, RING_W, ROW_GAP, STRAP_W, STRIP,
-                          TEXT, TRACK_PITCH, TRACK_W, VIA1, VIA2, Channel, Shapes, Unit, box, nm, ring, row, snap, straps)
+from sky130_units import (HVI, MET1, MV_WELL, MV_WELL_SPACE, NWELL, RING_W, ROW_GAP, TRACK_PITCH, Channel, Shapes,
+                          Unit, channel_labels, level, place, ring, row, snap, straps, wire, write)
 
 # Device sizes in um, as in spice/slodrop_stage2.spice
 PUSH_W, PUSH_L = 0.5, 6          # XPU1 XPU2, copies of the comparator's XPA
@@ -125,11 +122,7 @@ def draw(path):
     channels = []
 
     def place_row(name, low):
-        placed = rows[name]
-        base = snap(low - min(one.low - one.y for one in placed))
-        for one in placed:
-            one.y = base
-        return max(one.high for one in placed)
+        return level(rows[name], low)
 
     def channel(name, direction, low, order=ORDER):
         one = Channel(rows[name], direction, order)
@@ -181,57 +174,10 @@ def draw(path):
     ring_x = (left - RING_W / 2, right + RING_W / 2)
     strap_x = straps(channels, ORDER)
 
-    # devices
-    for one in everything:
-        for layer, x1, y1, x2, y2 in one.unit.shapes.boxes:
-            (a, b), (c, d) = one.map(x1, y1), one.map(x2, y2)
-            add(layer, a, b, c, d)
-
-    # risers, tracks and straps
-    for one in channels:
-        reach = defaultdict(list)
-        for net, x, y0 in one.risers:
-            track = one.tracks[net]
-            end = track + 0.16 if track > y0 else track - 0.16
-            add(MET1, x - STRIP / 2, y0, x + STRIP / 2, end)
-            add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
-            reach[net].append(x)
-        for net, track in one.tracks.items():
-            xs = reach[net]
-            if net in strap_x:
-                xs = xs + [strap_x[net]]
-                add(VIA2, strap_x[net] - 0.1, track - 0.1, strap_x[net] + 0.1, track + 0.1)
-            if net == "VSS":
-                xs = xs + list(ring_x)
-                for x in ring_x:
-                    add(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
-            add(MET2, min(xs) - 0.3, track - TRACK_W / 2, max(xs) + 0.3, track + TRACK_W / 2)
-    for net, x in strap_x.items():
-        tracks = [one.tracks[net] for one in channels if net in one.tracks]
-        add(MET3, x - STRAP_W / 2, min(tracks) - 0.2, x + STRAP_W / 2, max(tracks) + 0.2)
-
-    # write
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("slodrop_stage2")
-    regions = defaultdict(db.Region)
-    for layer, x1, y1, x2, y2 in shapes.boxes:
-        regions[layer].insert(box(x1, y1, x2, y2))
-    for layer, region in regions.items():
-        top.shapes(layout.layer(*layer)).insert(region.merged())
-
-    # port labels
-    labels = {"VSS": (MET1, 0, ring_bottom + RING_W / 2)}
-    for one in channels:
-        for net, track in one.tracks.items():
-            if net in PORTS and net not in labels:
-                xs = [x for n, x, _ in one.risers if n == net]
-                labels[net] = (MET2, xs[0], track)
-    for net, (layer, x, y) in labels.items():
-        top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(net, db.Trans(nm(x), nm(y))))
-    layout.write(path)
-    bbox = top.dbbox()
-    print(f"slodrop_stage2: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.area():.0f} um2")
+    place(add, everything)
+    wire(add, channels, strap_x, ring_x)
+    labels = channel_labels(channels, PORTS, {"VSS": (MET1, 0, ring_bottom + RING_W / 2)})
+    write(path, "slodrop_stage2", shapes, labels)
 
 
 if __name__ == "__main__":
