@@ -45,10 +45,10 @@ Block diagram
            │                         │ GATE_PA         │ GATE_NB
            │                         ▼                 ▼
            │   bias (beta multiplier, ──────────► second stage (push-pull,
-           │   start-up, BIAS_OK)                  hysteresis current) ── OUT2
+           │   start-up, BIAS_OK)                  hysteresis, detector) ─ DET
            │                                                         │
            │   CLK ─► sequencer (VCORE) ── READY ──► output block ◄──┘
-           │              ▲ SEQ_RST_N                detector, level shifters,
+           │              ▲ SEQ_RST_N                Schmitt, level shifters,
            └──────────────┴──────────────────────── PD presets, gating ─► RST_N
 
 Pins
@@ -131,19 +131,18 @@ Electrical characteristics
 --------------------------
 
 Minimum and maximum are over the three corners, and typical is tt. The source
-column says what was simulated. "Extracted" is the detector with the drawn
-comparator core extracted (capacitance only) and the divider, bias, second
-stage and output block as schematics with kit junction areas and estimated
-wire loads. "Model" is the Python model (``model/slodrop_model.py``) fitted to
-block simulations at the same corner.
+column says what was simulated. "Extracted" is the detector with all five
+drawn analog blocks extracted (capacitance only) and the wiring between them
+as capacitance from the floorplan. "Model" is the Python model
+(``model/slodrop_model.py``) fitted to block simulations at the same corner.
 
 The runs are named as follows. *Sign-off* is ``signoff run
-signoff/slodrop.toml``, which CI repeats on every landing. *Noise* is
-``signoff sim signoff/slodrop.toml noise`` at the three corners
-(``build/noise_corners``), run after the noise bench's operating point was
-mended. *Trim*, *overdrive*, *records* and *mismatch* are the make targets of
-those names (``build/trim``, ``build/overdrive``, ``build/records``,
-``build/mismatch``), which run outside CI.
+signoff/slodrop.toml`` in the ``.ci/run`` of a clean clone of commit 7f5f610,
+which CI repeats on every landing. *Trim*, *overdrive*, *records* and
+*mismatch* are the make targets of those names (``build/trim``,
+``build/overdrive``, ``build/records``, ``build/mismatch``), which run outside
+CI. Trim, overdrive and mismatch were run on the drawn chain, records at an
+earlier revision with only the comparator drawn.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +166,7 @@ those names (``build/trim``, ``build/overdrive``, ``build/records``,
    * - Falling threshold
      - code 4
      - 1621.8 mV
-     - 1623.0 mV
+     - 1622.9 mV
      - 1629.8 mV
      - 1600 to 1640 mV (own row)
      - model
@@ -175,7 +174,7 @@ those names (``build/trim``, ``build/overdrive``, ``build/records``,
    * - Threshold sigma before trim
      - code 4, 30 mismatch samples
      -
-     - 7.51 mV
+     - 7.68 mV
      -
      - at most 8 mV
      - extracted
@@ -183,16 +182,16 @@ those names (``build/trim``, ``build/overdrive``, ``build/records``,
    * - Threshold sigma before trim
      - code 4, 100 mismatch samples
      -
-     - 6.73 mV
-     - 7.43 mV (ss_cold)
+     - 6.58 mV
+     - 7.17 mV (ss_cold and ff_hot)
      -
-     - schematic
-     - mismatch, at an earlier revision whose circuits differ only in the comparator's well-junction stand-ins and wire loads, which the drawn core replaced, and whose threshold bench ran its slow ramp over the whole range
+     - extracted
+     - mismatch
    * - Hysteresis
      - code 4
-     - 23.4 mV
-     - 28.3 mV
-     - 45.2 mV
+     - 23.5 mV
+     - 28.4 mV
+     - 45.5 mV
      - 20 to 50 mV
      - extracted
      - sign-off
@@ -206,36 +205,36 @@ those names (``build/trim``, ``build/overdrive``, ``build/records``,
      - trim
    * - Detection delay
      - 1 ns step from 1.80 V to 50 mV below the threshold
-     - 75.2 ns
-     - 81.2 ns
-     - 93.3 ns
+     - 74.5 ns
+     - 75.7 ns
+     - 84.1 ns
      - at most 100 ns
      - extracted
      - sign-off
    * - Detection delay
      - as above
-     - 74.2 ns
-     - 80.1 ns
-     - 92.0 ns
+     - 74.7 ns
+     - 74.7 ns
+     - 82.3 ns
      - within 15 % of the transistors
      - model
      - sign-off
    * - Model against transistors
      - delay at 50 mV
-     - 1.29 %
-     - 1.29 %
-     - 1.38 %
+     - 1.33 %
+     - 1.33 %
+     - 4.11 %
      - at most 15 %
      - model
      - sign-off
    * - Input noise to 10 MHz
      - referred to VCORE, at the threshold, estimate from ``.noise``
-     - 472.3 uV
-     - 479.9 uV
-     - 526.7 uV
+     - 443.8 uV
+     - 455.2 uV
+     - 507.2 uV
      - at most 500 uV (stretch)
      - extracted
-     - noise
+     - sign-off
    * - Active power
      - VAON and VCORE, clock running
      -
@@ -248,7 +247,7 @@ those names (``build/trim``, ``build/overdrive``, ``build/records``,
      - PD high, 125 C
      -
      -
-     - 11.5 nA
+     - 10.5 nA
      - at most 100 nA
      - extracted
      - sign-off
@@ -256,22 +255,22 @@ those names (``build/trim``, ``build/overdrive``, ``build/records``,
      - PD high, 125 C, clock running
      -
      -
-     - 1568 nA
+     - 1585 nA
      - reported
      - extracted
      - sign-off
    * - Wake-up
      - PD falling to a valid ``RST_N``
-     - 1.54 us
-     - 1.59 us
      - 1.64 us
+     - 1.64 us
+     - 1.92 us
      - at most 2 us
      - extracted
      - sign-off
    * - ``RST_N`` while masked
      - highest level before release
      -
-     - 0.005 V
+     - 0.002 V
      - 0.005 V
      - at most 0.3 V
      - extracted
@@ -279,31 +278,31 @@ those names (``build/trim``, ``build/overdrive``, ``build/records``,
    * - ``RST_N`` with VCORE absent
      - highest level
      -
-     - 0.011 V
-     - 0.012 V
+     - 0.024 V
+     - 0.032 V
      - at most 0.3 V
      - extracted
      - sign-off
    * - Bias start-up
      - bias and battery nodes within 5 %
-     - 0.72 us
-     - 0.82 us
-     - 0.92 us
+     - 0.84 us
+     - 0.95 us
+     - 1.13 us
      - at most 1.2 us
      - extracted
      - sign-off
    * - Thin-oxide stress
      - highest voltage across two terminals
-     - 1.31 V
-     - 1.44 V
-     - 1.54 V
+     - 1.30 V
+     - 1.42 V
+     - 1.52 V
      - at most 1.95 V
      - extracted
      - sign-off
 
 Of the active power at tt, 43.2 uW is drawn from VAON and 4.0 uW from VCORE.
 The droop, VCORE-ramp and VAON-ramp benches counted no wrong or late
-``RST_N`` event at any corner, and the battery nodes were within 0.85 mV of
+``RST_N`` event at any corner, and the battery nodes were within 0.89 mV of
 their final difference when the VDIV hold ended (the project's own rows, run
 in the sign-off).
 
@@ -312,8 +311,11 @@ Threshold against trim code
 
 The taps are equally spaced in resistance, so the threshold follows
 110/(114 - code) of its code-4 value. The figures are from the analog chain
-with the comparator extracted (*trim*), and the model's falling thresholds
-(crosses in the plot) agree with them within 0.1 mV at every code and corner.
+with every block extracted (*trim*). The plot below is from the same target at
+an earlier revision, with only the comparator extracted, and its crosses are
+the model's falling thresholds of that revision, within 0.1 mV of the
+transistors at every code and corner. The table's figures moved by at most
+0.3 mV from it.
 
 .. list-table::
    :header-rows: 1
@@ -323,37 +325,37 @@ with the comparator extracted (*trim*), and the model's falling thresholds
      - ss_cold falling / rising
      - ff_hot falling / rising
    * - 0
-     - 1566.1 / 1593.4 mV
+     - 1566.0 / 1593.4 mV
      - 1565.0 / 1587.6 mV
-     - 1572.6 / 1616.2 mV
+     - 1572.6 / 1616.4 mV
    * - 1
-     - 1579.9 / 1607.5 mV
+     - 1579.8 / 1607.5 mV
      - 1578.8 / 1601.6 mV
-     - 1586.5 / 1630.5 mV
+     - 1586.5 / 1630.8 mV
    * - 2
      - 1594.0 / 1621.8 mV
-     - 1592.9 / 1615.9 mV
-     - 1600.7 / 1645.0 mV
+     - 1592.8 / 1616.0 mV
+     - 1600.7 / 1645.3 mV
    * - 3
-     - 1608.4 / 1636.4 mV
-     - 1607.2 / 1630.4 mV
-     - 1615.1 / 1659.8 mV
+     - 1608.3 / 1636.5 mV
+     - 1607.2 / 1630.5 mV
+     - 1615.1 / 1660.1 mV
    * - 4
-     - 1623.0 / 1651.3 mV
-     - 1621.8 / 1645.2 mV
-     - 1629.8 / 1674.9 mV
+     - 1622.9 / 1651.4 mV
+     - 1621.8 / 1645.3 mV
+     - 1629.7 / 1675.1 mV
    * - 5
-     - 1637.9 / 1666.4 mV
-     - 1636.7 / 1660.3 mV
-     - 1644.7 / 1690.3 mV
+     - 1637.8 / 1666.5 mV
+     - 1636.7 / 1660.4 mV
+     - 1644.7 / 1690.5 mV
    * - 6
-     - 1653.0 / 1681.8 mV
-     - 1651.9 / 1675.6 mV
-     - 1659.9 / 1705.9 mV
+     - 1653.0 / 1681.9 mV
+     - 1651.8 / 1675.7 mV
+     - 1659.9 / 1706.2 mV
    * - 7
-     - 1668.5 / 1697.5 mV
-     - 1667.2 / 1691.3 mV
-     - 1675.4 / 1721.8 mV
+     - 1668.4 / 1697.6 mV
+     - 1667.2 / 1691.4 mV
+     - 1675.4 / 1722.1 mV
 
 .. image:: threshold_trim.png
    :alt: Falling and rising threshold against trim code at three corners
@@ -363,8 +365,9 @@ Delay against overdrive
 
 The delay is measured from VCORE crossing the falling threshold to ``RST_N``
 at half VAON, for a 1 ns step from 1.80 V. It passes 100 ns between 20 and
-50 mV of overdrive (about 32 mV at tt by the model, 43 mV at ss_cold and 25 mV
-at ff_hot), and a droop that shallow is caught only if it lasts.
+50 mV of overdrive at every corner (about 32 mV at tt, 43 mV at ss_cold and
+25 mV at ff_hot by the earlier revision's model), and a droop that shallow is
+caught only if it lasts.
 
 .. list-table::
    :header-rows: 1
@@ -374,28 +377,30 @@ at ff_hot), and a droop that shallow is caught only if it lasts.
      - ss_cold transistors / model
      - ff_hot transistors / model
    * - 10 mV
-     - 178.7 / 193.1 ns
-     - 214.3 / 234.0 ns
-     - 165.1 / 161.3 ns
+     - 153.5 / 193.1 ns
+     - 164.5 / 234.0 ns
+     - 187.7 / 161.3 ns
    * - 20 mV
-     - 124.3 / 127.3 ns
-     - 146.5 / 151.4 ns
-     - 112.4 / 110.1 ns
+     - 111.6 / 127.3 ns
+     - 123.3 / 151.4 ns
+     - 114.4 / 110.1 ns
    * - 50 mV
-     - 81.2 / 80.1 ns
-     - 93.3 / 92.0 ns
-     - 75.2 / 74.2 ns
+     - 75.7 / 80.1 ns
+     - 84.1 / 92.0 ns
+     - 74.5 / 74.2 ns
    * - 100 mV
-     - 59.7 / 58.9 ns
-     - 67.3 / 66.1 ns
-     - 57.6 / 57.5 ns
+     - 56.7 / 58.9 ns
+     - 62.6 / 66.1 ns
+     - 57.2 / 57.5 ns
    * - 200 mV
-     - 43.9 / 44.8 ns
-     - 48.4 / 49.3 ns
-     - 45.6 / 46.0 ns
+     - 42.3 / 44.8 ns
+     - 45.8 / 49.3 ns
+     - 45.7 / 46.0 ns
 
-The transistor figures are from *overdrive*, and the model's from the fits
-of *records* at the same corners.
+The transistor figures are from *overdrive* with every block extracted. The
+model's, and the plot below, are from the fits of *records* and from
+*overdrive* at an earlier revision with only the comparator extracted, and were
+not rerun on the drawn chain.
 
 .. image:: delay_overdrive.png
    :alt: Delay against overdrive, transistors and model, at three corners
@@ -533,8 +538,10 @@ The waveform is the wakeup bench at tt (``signoff sim signoff/slodrop.toml
 wakeup --corner tt``, ``build/wakeup_tt``). It wakes the macro from power-down
 at 0.3 us, after a 50 ns PD pulse at 3 us and after a 5 us power-down at 11 us.
 Each time ``RST_N`` rises about 1.6 us after PD falls, once the bias has
-started, the VDIV hold has ended and the sequencer has counted 12 clocks. At
-15 us the macro wakes with VCORE at 1.57 V, below the threshold, so ``RST_N``
+started, the VDIV hold has ended and the sequencer has counted 12 clocks.
+At ss_cold the wake after the 50 ns pulse is the longest, 1.92 us, because the
+divider's tap is still recovering from the pulse when the hold ends (design
+notes, section "Wake-up after a short PD pulse"). At 15 us the macro wakes with VCORE at 1.57 V, below the threshold, so ``RST_N``
 stays low until VCORE returns at 18 us. At 21 us it wakes with VCORE absent,
 and ``RST_N`` rises only after VCORE has ramped back and the sequencer has
 counted again.
@@ -597,21 +604,27 @@ Unmet and open
 --------------
 
 Every binding row of the specification is met. Two stretch rows are missed
-and gate nothing; they stand in the project's list of open items,
-``signoff/pending``, which CI prints:
+and gate nothing, and one result of a longer run outside CI is unmet. They
+stand in the project's list of open items, ``signoff/pending``, which CI
+prints:
 
-- Delay at most 60 ns. The delay is 75 to 93 ns. It is set by how much current
+- Delay at most 60 ns. The delay is 75 to 84 ns. It is set by how much current
   the stacks carry at 50 mV of overdrive, and more current would cost power
   that the 50 uW row does not leave (see the design notes).
 - Input noise at most 500 uV. It is met at tt and ss_cold and missed at ff_hot
-  (526.7 uV).
+  (507.2 uV).
+- Hysteresis over mismatch at ff_hot. 26 of 100 mismatch samples are above
+  the 50 mV ceiling, up to 78.4 mV, while tt and ss_cold stay inside the window
+  in every sample (*mismatch*). The design notes trace it to the bias
+  current's spread.
 
-The extraction leaves out about three quarters of the comparator's
-well-junction capacitance, which Magic does not extract. With it added at
-zero bias, an upper bound, the delay at ss_cold is 96.6 ns, still within the
-100 ns row (ngspice decks copied from the delay bench with fixed capacitors
-added, described in the design notes, section "Drawn comparator core", and not
-committed). The other four analog blocks are simulated as schematics.
+The extraction keeps each well junction only as an area capacitance. With the
+rest of every drawn block's well junctions added at zero bias, an upper bound,
+the delay at ss_cold is 88.2 ns against 84.1 ns without (``make junctions``,
+described in the design notes, section "Delay with every block drawn").
 
-The plots are written by ``scripts/plot_datasheet.py`` from the runs named
-above, and the layout picture by ``layout/plot_layout.py``.
+The plots are written by ``scripts/plot_datasheet.py``, and the layout
+picture by ``layout/plot_layout.py``. The trim, overdrive, droop-record and
+wake-up plots were made at an earlier revision with only the comparator drawn
+and were not redrawn for the drawn chain; the tables give the drawn chain's
+figures where they were rerun.

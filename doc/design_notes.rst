@@ -495,13 +495,12 @@ cascode source) the delay is 84.5 ns at tt and 96.6 ns at ss_cold, an upper
 bound because the junctions are reverse-biased (ngspice decks copied from the
 delay runs, not committed).
 
-Mismatch over 100 samples
--------------------------
+Mismatch on the drawn chain
+---------------------------
 
 ``make mismatch`` runs the threshold bench over 100 fixed-seed mismatch samples
-at tt and ss_cold and prints a summary of each corner. On the schematic of
-commit 571b7e4 (the circuits of this revision before the comparator's
-extraction) it gave:
+at tt, ss_cold and ff_hot, with every block extracted, and prints a summary of
+each corner (``build/mismatch``):
 
 .. list-table::
    :header-rows: 1
@@ -512,29 +511,67 @@ extraction) it gave:
      - Rising sigma
      - Lowest hysteresis
      - Highest hysteresis
-     - Under 20 mV
+     - Over 50 mV
    * - tt
-     - 1622.93 mV
-     - 6.73 mV
-     - 6.76 mV
-     - 26.69 mV
-     - 29.61 mV
+     - 1621.83 mV
+     - 6.58 mV
+     - 6.56 mV
+     - 27.54 mV
+     - 29.51 mV
      - 0
    * - ss_cold
-     - 1621.87 mV
-     - 7.43 mV
-     - 7.47 mV
-     - 21.81 mV
-     - 25.08 mV
+     - 1620.54 mV
+     - 7.17 mV
+     - 7.08 mV
+     - 22.68 mV
+     - 24.89 mV
      - 0
+   * - ff_hot
+     - 1628.85 mV
+     - 7.17 mV
+     - 11.65 mV
+     - 36.84 mV
+     - 78.43 mV
+     - 26
 
-The sigma at tt is above the 6.5 mV we aimed for and within the
-specification's 8 mV, and the 30-sample figure that CI judges is 7.28 mV on
-the schematic and 7.51 mV with the comparator extracted, whose devices draw
-other numbers. The hysteresis held 20 mV in every sample at both corners, with
-1.8 mV to spare at ss_cold. ff_hot was not run with mismatch. Its nominal
-hysteresis with the comparator extracted is 45.2 mV, and the 30 samples at tt
-spread by 0.55 mV sigma, about 2% of the value.
+The threshold sigma at tt is 6.58 mV against the specification's 8 mV, and
+the 30 samples that CI judges give 6.85 mV. At tt and ss_cold the hysteresis
+held the 20 to 50 mV window in every sample, with 2.7 mV to spare at ss_cold.
+At ff_hot it did not: 26 of the 100 samples are above 50 mV, up to 78.4 mV
+(sample 44), with a tail on the high side only. This is not the drawing. The
+same 30 seeds on the chain's schematics (the comparator extracted) gave 36.7
+to 56.4 mV (``build/lead/thr_ff_schem``), and ff_hot had never run with
+mismatch before.
+
+The rising threshold carries the spread, with 11.65 mV of sigma against
+7.17 mV for the falling one. Taking one block's mismatch out of sample 44 at a
+time, with a very large ``mult`` on its devices, located it in the bias: without
+the bias's mismatch the sample gives 46.8 mV, and without the comparator's,
+the second stage's, the divider's or the output block's it stays between
+74.8 and 78.4 mV (copies of the sample's deck, ``build/lead/groups``). In that
+sample PBIAS sits 52 mV further from VAON than in the nominal run, and NBIAS
+51 mV higher, so the bias's offsets have raised every bias current. The
+nominal chain at ff_hot shows how steeply the hysteresis follows that current.
+With every PBIAS copy's gate moved by -15 and -30 mV, as a low PBIAS moves
+them, the hysteresis rose from 45.45 to 52.13 and 60.24 mV, and +5 mV lowered
+it to 43.62 mV, while the falling threshold moved by at most 3.4 mV
+(``scripts/gradient_shift.py`` on the ff_hot threshold run,
+``build/lead/pbias_m15``, ``pbias_m30``, ``pbias_p5``). At tt and ss_cold the
+hysteresis spread is under 3 mV. We take the cause to be the input pair's
+headroom at the rising trip, where VCORE is near 1.70 V at ff_hot and R4 left
+M2 only 0.03 V of VSD at 1.89 V, but no run here has checked that.
+
+Within the bias, taking out the mismatch of the K = 4 pair alone gives
+65.1 mV in sample 44, of the loop's PMOS mirror alone 62.7 mV, of the NBIAS
+branch (its PMOS copies and diode) alone 70.9 mV and of the PBIAS branch alone
+78.6 mV, so the loop and its NBIAS copy share the spread.
+
+This stays open in ``signoff/pending``. The levers are the bias current's
+spread (larger devices in the K = 4 pair, the loop mirror and the NBIAS
+branch) and the
+input pair's headroom at the rising trip at ff_hot. Neither was tried here.
+Both change a drawn block, and the start-up row, 1.13 us at ss_cold against
+1.2 us, has little room for larger gates in the bias loop.
 
 Crossings
 ---------
@@ -543,9 +580,10 @@ Crossings
 the specification's ranges allow: ss at -40 C with VAON at 3.465 V, ff at
 125 C with 3.135 V, ss devices with low resistors and capacitors at -40 C and
 3.135 V (``ss_rc_low``), and ff devices with high ones at 125 C and 3.465 V
-(``ff_rc_high``). The runs were made on the schematic of commit 571b7e4,
-without mismatch. Every binding figure passed, so no block needed a change and
-no row was added:
+(``ff_rc_high``). On the drawn chain, without mismatch, all 36 binding figures
+passed (``build/crossings``), so no block needed a change and no row was
+added. The start-up figure comes closest to its limit, 1.11 and 1.12 us
+against 1.2 us at ss with 3.465 V and at ``ff_rc_high``.
 
 .. list-table::
    :header-rows: 1
@@ -561,58 +599,65 @@ no row was added:
      - ``vth_fall_mv``
      - at least 1600, at most 1640
      - 1622.8 mV
-     - 1626.7 mV
+     - 1626.8 mV
      - 1621.4 mV
      - 1628.1 mV
    * - ``threshold``
      - ``hyst_mv``
      - at least 20, at most 50
-     - 22.924 mV
-     - 42.814 mV
-     - 23.282 mV
-     - 35.118 mV
+     - 23.08 mV
+     - 44.22 mV
+     - 23.39 mV
+     - 35.28 mV
    * - ``delay``
      - ``delay_ns``
      - at most 100
-     - 87.013 ns
-     - 73.696 ns
-     - 72.514 ns
-     - 83.244 ns
+     - 80.921 ns
+     - 75.378 ns
+     - 71.032 ns
+     - 80.144 ns
    * - ``delay``
      - ``delay_ns``
      - at most 60 (stretch)
-     - 87.013 ns, missed
-     - 73.696 ns, missed
-     - 72.514 ns, missed
-     - 83.244 ns, missed
+     - 80.921 ns, missed
+     - 75.378 ns, missed
+     - 71.032 ns, missed
+     - 80.144 ns, missed
    * - ``stress``
      - ``thin_max_v``
      - at most 1.95
-     - 1.5484 V
-     - 1.3151 V
-     - 1.5954 V
-     - 1.2588 V
+     - 1.5254 V
+     - 1.3012 V
+     - 1.5803 V
+     - 1.2446 V
    * - ``startup``
      - ``settle_us``
      - at most 1.2
-     - 0.98635 us
-     - 0.71461 us
-     - 0.70293 us
-     - 0.98079 us
+     - 1.1132 us
+     - 0.85245 us
+     - 0.96679 us
+     - 1.1242 us
+   * - ``startup``
+     - ``battery_hold_mv``
+     - at most 2
+     - 0.32474 mV
+     - 0.91961 mV
+     - 0.46676 mV
+     - 0.92844 mV
    * - ``pdcurrent``
      - ``iaon_pd_na``
      - at most 100
-     - 0.33678 nA
-     - 18.447 nA
-     - 0.29788 nA
-     - 19.326 nA
+     - 0.33502 nA
+     - 9.6248 nA
+     - 0.30394 nA
+     - 10.499 nA
    * - ``pdcurrent``
      - ``icore_pd_na``
      - no limit (stretch)
-     - 665.57 nA
-     - 1527.8 nA
-     - 665.86 nA
-     - 1584.8 nA
+     - 659.96 nA
+     - 1563.8 nA
+     - 666.01 nA
+     - 1549.6 nA
    * - ``droop``
      - ``missed_events``
      - at most 0
@@ -854,3 +899,134 @@ raised the absent figure to 0.043 and 0.054 V at tt and ss_cold, against
 0.011 V with RST_N's capacitors removed. RST_N now runs down the block's right
 side, and the absent figures are 0.024, 0.029 and 0.014 V at tt, ss_cold and
 ff_hot (``signoff run signoff/output.toml``).
+
+Floorplan of the drawn chain
+----------------------------
+
+The five blocks are placed as one column of comparator, second stage and
+output block, with the divider on its left and the bias on its right, 5 um
+apart (``layout/slodrop_floorplan.py``, which ``make layout`` runs). The second
+stage sits under the comparator with the same x origin, so each mirror copy is
+in line under its reference, with the same orientation and finger shape and
+2 um of well beyond the ratioed PMOS on both sides. The centre-to-centre
+distances are 11.4 um from XNB to XPD1 and XPD2, 39 um from XPA to XPU1 and
+XPU2, and about 118 um from the battery feeds to the hysteresis units. The
+inter-block wiring in ``spice/slodrop_analog.spice`` follows each net's
+half-perimeter length in that placement at 0.08 fF/um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Blocks
+     - Length
+     - Capacitance
+   * - VDIV, VREF
+     - divider, comparator
+     - 85 um
+     - 7 fF each
+   * - PBIAS
+     - bias, comparator, second stage, output
+     - 221 um
+     - 18 fF
+   * - GATE_PA, GATE_NB
+     - comparator, second stage
+     - 31 and 33 um
+     - 3 fF each
+   * - DET, VLOW
+     - second stage, output
+     - 91 um
+     - 7 fF each
+   * - BIAS_OK
+     - bias, divider, output
+     - 378 um
+     - 30 fF
+
+The kit's models have no well-proximity or gradient terms, so neither the
+extraction nor a mismatch sample shows what the placement costs. ``make
+gradient`` therefore moves the second stage's copies by an assumed VT
+gradient of 10 uV/um, rising towards the comparator for both device types, as
+a source in series with each copy's gate in the extracted netlist. That is
+0.11 mV on XPD1 and XPD2, 0.39 mV on XPU1 and XPU2 and 1.18 mV on the
+hysteresis units. At tt the falling threshold moved by 0.01 mV, the rising
+threshold by 0.24 mV and the hysteresis by 0.23 mV, from 28.35 to 28.58 mV
+(``build/gradient``). The hysteresis units, the copies farthest from their
+references, set most of it, and a gradient ten times larger would still move
+the hysteresis by under 10%.
+
+Delay with every block drawn
+----------------------------
+
+With all five blocks extracted the delay is 84.1 ns at ss_cold (``make
+junctions``, its first step). ``out2`` carries 7.3 fF of wiring in the second
+stage, within the 8 fF budget. Magic keeps each well junction only as an area
+capacitance of 0.12 fF/um2. ``make junctions`` adds what it leaves out of
+every drawn block's wells, the kit diode's zero-bias area and sidewall value
+less Magic's area term, as fixed capacitors in a copy of that run
+(``scripts/junction_bound.py``): about 32 fF on each input well's source node
+and 41 fF more for its isolated p-well, 8 fF on each cascode's well, 8 fF on the
+hysteresis switch's well, and 60 to 180 fF on the VAON wells. The delay at
+ss_cold is then 88.2 ns (``build/junctions/bound``), an upper bound because the
+junctions are reverse-biased.
+
+Divider step on the drawn chain
+-------------------------------
+
+``make divider-step`` steps VCORE from 1.80 to 1.574 V in 1 ns in the whole
+analog chain with every block drawn and reads VDIV against its value 6 us
+later (``build/divider_step``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest
+     - At 20 ns
+     - At 50 ns
+     - At 100 ns
+     - Highest
+   * - tt
+     - -5.57 mV
+     - -2.92 mV
+     - -0.39 mV
+     - +0.44 mV
+     - +0.51 mV
+   * - ss_cold
+     - -6.49 mV
+     - -4.67 mV
+     - -2.06 mV
+     - -0.87 mV
+     - -0.82 mV
+
+VDIV falls a few mV past its final value and comes back within 100 ns. An
+error below the final value adds overdrive, and at 0.5 mV above it at tt the
+comparator loses at most 0.5 of its 18.5 mV. The droop row's shallow droops
+give no false trip at any corner.
+
+Wake-up after a short PD pulse
+------------------------------
+
+With the chain drawn the wake-up at ss_cold rose from 1.64 to 1.92 us, still
+under the specification's 2 us. The longest wake is the one after the 50 ns PD
+pulse. The pulse leaves ``tap4`` low, and when the precharge releases VDIV
+1 us later it starts 0.9 mV above VREF, 33 mV under its settled 634 mV, and is
+still 21 mV short 0.4 us later as the string recovers. The comparator
+resolves slowly that close to its trip, and ``rst_n`` follows 0.23 us after
+READY where it follows within 10 ns after a long PD. A deck with wider saves
+showed the parts: with the second stage's schematic in place of its
+extraction the wake is 1.72 us, and with the divider's schematic 1.86 us
+(``signoff sim`` of a copy of the wakeup bench at ss_cold,
+``build/lead/wake_ss_cold_no_stage2`` and ``wake_ss_cold_no_divider``).
+
+CI with six configurations
+--------------------------
+
+With every block drawn, ``make test`` runs the detector's configuration and
+the five block configurations one after the other. The ``.ci/run`` of 7f5f610
+on a clean clone took 24.5 minutes on 8 cores: 11 minutes of the detector's
+rows, 10.3 minutes of its four faults, and about 3 minutes for the setup,
+the project's tests and the five block configurations with their three LVS
+faults. Every configuration ended SIGNOFF PASS. The hysteresis-phase and
+trim-order faults now patch the second stage's and the divider's layout
+scripts, since the detector simulates those blocks' extractions and a
+schematic patch would no longer reach the simulation.

@@ -6,9 +6,10 @@ The reviewers worked concrete cases through it at the worst corner and
 recomputed its budgets, and reported only faults that they could show. A
 second reading of the plan added R14 to R16. The table keeps each finding with
 its failing case, its severity, the fix, and the bench or run that covers it
-with the figure that run printed. Figures come from ``signoff run
-signoff/slodrop.toml`` at the current revision, with the comparator extracted
-and the other blocks as schematics, unless the entry says otherwise.
+with the figure that run printed. In the first table the figures come from
+``signoff run signoff/slodrop.toml`` at f2e26e1, with the comparator extracted
+and the other blocks as schematics, unless the entry says otherwise. The
+second table's come from the drawn chain.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +250,102 @@ ramp with VCORE absent at ss_cold (``rst_max_v`` 0.013 V, ``build/absent4_ss``),
 start-up at ss_cold (0.92 us, ``build/startup4_ss``) and the PD pulses of the
 wakeup bench at ss_cold (1.64 us, ``masked_max_v`` 0.0045 V,
 ``build/wake4_ss``).
+
+Review of the drawn comparator and of drawing the rest
+------------------------------------------------------
+
+Once the specification was built with the comparator drawn, the circuits, the
+comparator's layout script and the design notes were read again against
+drawing the other four blocks. Four cases came from that reading and three
+from the lead's own runs. D2 and D3 were partly refuted by runs before any
+drawing, and the table keeps the parts that stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The second stage's mirror copies and hysteresis units are ratioed
+       against devices in the comparator and the bias. Drawn as separate
+       blocks, a gradient, another orientation or a well edge within 0.35 um
+       (XPA and the battery feeds) shifts the ratios, and no mismatch sample
+       or extraction shows it.
+     - serious
+     - The floorplan puts the second stage under the comparator with the
+       same x origin: XPD1 and XPD2 11.4 um under XNB, XPU1 and XPU2 39 um
+       under XPA, same orientation and finger shape, 2 um of well beyond
+       every ratioed PMOS on both sides (XPA and the feeds were redrawn so).
+     - ``make gradient`` (10 uV/um assumed, copies moved by 0.11, 0.39 and
+       1.18 mV): falling threshold +0.01 mV, hysteresis +0.23 mV at tt.
+       Floorplan and distances in the design notes.
+   * - D2
+     - The drawn divider carries capacitance that C_top does not see, and the
+       MIM's metal3 plate on ``tap4`` adds about 8 fF to the substrate on the
+       high-impedance node. The reviewer's change to ``res_xhigh_po`` is
+       rejected, since that device loses its temperature coefficient in
+       ngspice.
+     - serious, partly refuted
+     - Every metal3 plate on ``top`` or VSS. C_top and C_bot as matched
+       7.7 um units alternating in one row, C_top retuned on the extraction
+       from six to seven units (104.5 ns at ss_cold with six).
+     - ``make divider-step``: VDIV between -5.6 and +0.5 mV of its final
+       value at tt and between -6.5 and -0.8 mV at ss_cold over 100 ns. Droop
+       row, no false trip at any corner.
+   * - D3
+     - XRs1 and XRs2 are single 316 um pieces that the layout must fold, and
+       each drawn piece brings its own 0.41 kOhm head, so the loop current
+       would fall by about 8%. The further 6.8% for Magic's
+       ``res_high_po_0p69`` does not apply, as that device is the generic one
+       at w = 0.69 in the models that signoff loads.
+     - serious, partly refuted
+     - The schematic lists the 32 pieces of 18.70 um that are drawn, for the
+       same loop current.
+     - Loop current at tt 0.2504 uA before and after. Delay at ss_cold 75.42
+       against 75.46 ns with the change (the second stage drawn, the rest
+       schematics). Startup row in ``signoff/bias.toml``: 0.91, 1.09 and
+       0.81 us.
+   * - D4
+     - ``out2`` costs about 1 ns per fF, joins seven drains in three well
+       regions and reached the output block, and 12 to 20 fF once drawn
+       would give 95 to 103 ns at ss_cold.
+     - serious
+     - The output detector's NMOS and its load moved into the second stage,
+       so only ``det`` crosses to the output block. Shared drains in the
+       copies, ``out2`` on the track nearest each row with an empty track
+       beside it, and a budget of 8 fF of wiring.
+     - First drawing 11.9 fF and 102.3 ns at ss_cold, now 7.3 fF. Delay
+       bench with every block extracted, sign-off in the ``.ci/run`` of
+       7f5f610: 75.7, 84.1 and 74.5 ns at tt, ss_cold and ff_hot.
+   * - D5
+     - ``make mismatch`` and ``make crossings`` ran on an earlier schematic,
+       ff_hot never ran with mismatch, and the 30-sample sigma is uncertain
+       by about 13%.
+     - serious
+     - Both targets rerun on the drawn chain, mismatch at tt, ss_cold and
+       ff_hot.
+     - ``make mismatch``: sigma 6.58, 7.17 and 7.17 mV; hysteresis inside
+       20 to 50 mV in every sample at tt and ss_cold, but 26 of 100 samples
+       above 50 mV at ff_hot (up to 78.4 mV), open in ``signoff/pending``.
+       ``make crossings``: 36 of 36 binding figures met. Design notes,
+       sections "Mismatch on the drawn chain" and "Crossings".
+   * - D6
+     - The 96.6 ns bound for the junctions that Magic leaves out came from
+       decks that were not committed.
+     - moderate
+     - ``make junctions`` adds the kit diode's zero-bias value, less Magic's
+       area term, on every well of every drawn block and reruns the delay at
+       ss_cold.
+     - 88.2 ns against 84.1 ns without (``build/junctions``).
+   * - D7
+     - The starved stack's recovery is most of the delay: ``gate_pa`` slews
+       for 60 ns at ss_cold before ``out2`` climbs.
+     - moderate
+     - Not needed, since drawing kept the margin. A floor on the starved
+       side's current, or a smaller ``gate_pa`` swing, is the lever if a
+       later change spends it.
+     - Delay at ss_cold 84.1 ns with every block drawn, 88.2 ns bound.

@@ -7,10 +7,18 @@ from pathlib import Path
 
 
 def copy_run(run, out):
-    """A private copy of the run's folder, with absolute paths."""
+    """A private copy of one corner's folder (RUN/spec/BENCH/CORNER), with the run's ngspice start-up file.
+
+    ngspice reads .spiceinit from its working folder, and signoff's sets the
+    HSPICE-compatible mode in which the kit's mismatch draws as signoff ran it.
+    """
     run, out = Path(run).resolve(), Path(out).resolve()
+    init = run.parents[2] / "spice" / ".spiceinit"
+    if not init.exists():
+        sys.exit(f"no {init} beside the run")
     shutil.rmtree(out, ignore_errors=True)
     shutil.copytree(run, out)
+    shutil.copy(init, out / ".spiceinit")
     return out
 
 

@@ -23,20 +23,20 @@ limit when the input crosses over.
         │                         │ GATE_PA         │ GATE_NB
         │                         ▼                 ▼
         │   bias (beta multiplier, ──────────► second stage (push-pull,
-        │   start-up, BIAS_OK)                  hysteresis current) ── OUT2
+        │   start-up, BIAS_OK)                  hysteresis, detector) ─ DET
         │                                                         │
         │   CLK ─► sequencer (VCORE) ── READY ──► output block ◄──┘
-        │              ▲ SEQ_RST_N                detector, level shifters,
+        │              ▲ SEQ_RST_N                Schmitt, level shifters,
         └──────────────┴──────────────────────── PD presets, gating ─► RST_N
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| Divider | `spice/slodrop_divider.spice` | PD switch, 27-unit `res_high_po` string, eight trim taps, decoder and mux, MIM speed-up capacitor, start-up hold of VDIV at VREF with its RC timer |
-| Bias | `spice/slodrop_bias.spice` | beta multiplier, start-up, PD off-state, `BIAS_OK` |
-| Comparator | `spice/slodrop_comparator.spice`, `layout/slodrop_comparator.py` | input quad, isolated-well stacks, drain cascodes, mirror diodes, PD clamps; drawn |
-| Second stage | `spice/slodrop_stage2.spice` | push-pull mirrors, steered hysteresis current, PD preset of `OUT2` |
-| Output | `spice/slodrop_output.spice` | `OUT2` detector and Schmitt trigger, level-up shifters with presets, sequencer reset, `RST_N` driver |
+| Divider | `spice/slodrop_divider.spice`, `layout/slodrop_divider.py` | PD switch, 27-unit `res_high_po` string, eight trim taps, decoder and mux, MIM speed-up capacitor, start-up hold of VDIV at VREF with its RC timer |
+| Bias | `spice/slodrop_bias.spice`, `layout/slodrop_bias.py` | beta multiplier, start-up, PD off-state, `BIAS_OK` |
+| Comparator | `spice/slodrop_comparator.spice`, `layout/slodrop_comparator.py` | input quad, isolated-well stacks, drain cascodes, mirror diodes, PD clamps |
+| Second stage | `spice/slodrop_stage2.spice`, `layout/slodrop_stage2.py` | push-pull mirrors, steered hysteresis current, PD preset of `OUT2`, `OUT2` detector |
+| Output | `spice/slodrop_output.spice`, `layout/slodrop_output.py` | Schmitt trigger on `DET`, level-up shifters with presets, sequencer reset, `RST_N` driver |
 | Sequencer | `rtl/slodrop_sequencer.sv` | synchroniser and 12-clock count; `spice/slodrop_sequencer.spice` is generated from it |
 | Analog chain | `spice/slodrop_analog.spice` | the five analog blocks, `READY` as an input |
 | Macro | `spice/slodrop.spice` | analog chain and sequencer |
@@ -61,37 +61,37 @@ the run behind each figure, the threshold at every trim code, the delay against
 overdrive, the model and its droop records, and the sequencer's figures. The
 table below follows it.
 
-The comparator core is drawn, and every analog figure below comes from the
-detector with that core extracted (capacitance only) and the other four analog
-blocks as schematics with kit junction areas and estimated wire loads. The
-figures are printed by `signoff run signoff/slodrop.toml`, which CI runs on
-every landing. The noise figures were printed by `signoff sim` of the noise
-bench at the three corners after its operating point was mended
-(`build/noise_corners`). The threshold sigma is 30 fixed-seed mismatch samples
-at tt, as the row asks.
+Every analog figure below comes from the drawn chain: all five analog blocks
+extracted (capacitance only), with the wiring between them as capacitance from
+the floorplan's lengths, and the sequencer as its generated cell netlist. The
+figures are printed by `signoff run signoff/slodrop.toml` in the `.ci/run` of
+a clean clone of commit 7f5f610, which CI repeats on every landing. That
+`.ci/run` took 24.5 minutes on 8 cores and ended SIGNOFF PASS for all six
+configurations. The noise figures come from the same run's noise bench. The
+threshold sigma is 30 fixed-seed mismatch samples at tt, as the row asks.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Delay, 1 ns step to 50 mV below the threshold | at most 100 ns | 81.2 ns | 93.3 ns | 75.2 ns | delay |
-| Delay, stretch | at most 60 ns | 81.2 ns, missed | 93.3 ns, missed | 75.2 ns, missed | delay |
+| Delay, 1 ns step to 50 mV below the threshold | at most 100 ns | 75.7 ns | 84.1 ns | 74.5 ns | delay |
+| Delay, stretch | at most 60 ns | 75.7 ns, missed | 84.1 ns, missed | 74.5 ns, missed | delay |
 | Falling threshold, trim code 4 | 1600 to 1640 mV | 1623.0 mV | 1621.8 mV | 1629.7 mV | threshold |
-| Threshold sigma | at most 8 mV | 7.51 mV | | | threshold |
-| Hysteresis | 20 to 50 mV | 28.3 mV | 23.4 mV | 45.2 mV | threshold |
-| Model's delay at 50 mV against the transistors | at most 15 % | 1.29 % | 1.30 % | 1.38 % | model |
-| Model's falling threshold, trim code 4 (own row) | 1600 to 1640 mV | 1623.0 mV | 1621.8 mV | 1629.8 mV | model |
+| Threshold sigma | at most 8 mV | 7.68 mV | | | threshold |
+| Hysteresis | 20 to 50 mV | 28.4 mV | 23.5 mV | 45.5 mV | threshold |
+| Model's delay at 50 mV against the transistors | at most 15 % | 1.33 % | 2.11 % | 4.11 % | model |
+| Model's falling threshold, trim code 4 (own row) | 1600 to 1640 mV | 1622.9 mV | 1621.8 mV | 1629.8 mV | model |
 | Droop record, wrong or late events | 0 | 0 | 0 | 0 | droop |
-| Highest `rst_n` with VCORE absent | at most 0.3 V | 0.011 V | 0.012 V | 0.009 V | absent |
-| Thin-oxide stress | at most 1.95 V | 1.437 V | 1.539 V | 1.312 V | stress |
-| Power-down VAON current | at most 100 nA | | | 11.5 nA | pdcurrent |
-| Power-down VCORE current, clock running | reported | | | 1568 nA | pdcurrent |
-| Wake-up, PD falling to valid `rst_n` | at most 2 us | 1.59 us | 1.64 us | 1.54 us | wakeup |
-| Highest `rst_n` before release | at most 0.3 V | 0.005 V | 0.005 V | 0.000 V | wakeup |
-| Start-up, bias and battery nodes within 5% | at most 1.2 us | 0.82 us | 0.92 us | 0.72 us | startup |
+| Highest `rst_n` with VCORE absent | at most 0.3 V | 0.024 V | 0.032 V | 0.014 V | absent |
+| Thin-oxide stress | at most 1.95 V | 1.424 V | 1.522 V | 1.304 V | stress |
+| Power-down VAON current | at most 100 nA | | | 10.5 nA | pdcurrent |
+| Power-down VCORE current, clock running | reported | | | 1585 nA | pdcurrent |
+| Wake-up, PD falling to valid `rst_n` | at most 2 us | 1.64 us | 1.92 us | 1.64 us | wakeup |
+| Highest `rst_n` before release | at most 0.3 V | 0.002 V | 0.005 V | 0.002 V | wakeup |
+| Start-up, bias and battery nodes within 5% | at most 1.2 us | 0.95 us | 1.13 us | 0.84 us | startup |
 | Active power, clock running | at most 50 uW | 47.2 uW | | | power |
-| Input noise to 10 MHz, stretch (estimate from .noise) | at most 500 uV | 479.9 uV | 472.3 uV | 526.7 uV, missed | noise |
+| Input noise to 10 MHz, stretch (estimate from .noise) | at most 500 uV | 455.2 uV | 443.8 uV | 507.2 uV, missed | noise |
 | Sequencer reset on a slow VCORE ramp, wrong events (own row) | 0 | 0 | 0 | 0 | vcore_ramp |
 | VAON ramp with VCORE up, wrong events (own row) | 0 | 0 | 0 | 0 | aon_ramp |
-| Battery difference at the end of the VDIV hold (own row) | at most 2 mV | 0.60 mV | 0.34 mV | 0.85 mV | startup |
+| Battery difference at the end of the VDIV hold (own row) | at most 2 mV | 0.68 mV | 0.44 mV | 0.89 mV | startup |
 
 The sequencer's rows have no process corner of their own. Its Icarus bench
 (RTL and gate netlist) counts 0 failed checks and its reset test 0 unknown
@@ -99,38 +99,53 @@ outputs. The stock OpenROAD flow routes it on sky130hd with 0 violations, and
 OpenSTA gives 78.3 ns of setup slack (slow) and 0.19 ns of hold slack (fast) at
 10 MHz with a 5% derate (benches sequencer and flow, `build/logic`).
 
-`signoff run signoff/comparator.toml` judges the drawn core alone: Magic and
-KLayout DRC clean, netgen LVS matched, and the delay row met with the same
-figures as above. With the comparator's schematic and its estimated wire loads
-in place of the extraction, the delay at ss_cold is 90.7 ns, 2.6 ns under the
-extracted figure.
+Each drawn block's own configuration judges it alone, extracted, with the
+other blocks as schematics without wire loads: Magic and KLayout DRC clean,
+netgen LVS matched, and its row met at the three corners (same `.ci/run`).
 
-Four planted faults are [[fault]] entries, each a patch applied to a copy:
-the hysteresis switched by the wrong phase (caught by the hysteresis row),
-TRIM[2] and TRIM[0] swapped at the decoder (caught by the threshold row and
-by the model's threshold row), an input-quad well tied to VAON (caught by LVS
-in `signoff/comparator.toml`) and the sequencer's count cut from 12 to 2
-(caught by the sequencer bench).
+| Configuration | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `signoff/comparator.toml` | delay | 56.6 ns | 62.8 ns | 55.8 ns |
+| `signoff/divider.toml` | falling threshold | 1623.1 mV | 1621.9 mV | 1629.5 mV |
+| `signoff/bias.toml` | start-up | 0.89 us | 1.07 us | 0.80 us |
+| `signoff/stage2.toml` | hysteresis | 28.2 mV | 23.3 mV | 44.0 mV |
+| `signoff/output.toml` | highest `rst_n` with VCORE absent | 0.023 V | 0.029 V | 0.013 V |
+
+Six planted faults are [[fault]] entries, each a patch applied to a copy,
+and the blocks that the detector simulates from their layout are faulted in
+their layout scripts: the hysteresis switched by the wrong phase (second
+stage, caught by the hysteresis row), TRIM[2] and TRIM[0] swapped at the
+decoder (divider, caught by the threshold row and by the model's threshold
+row), the sequencer's count cut from 12 to 2 (caught by the sequencer bench),
+an input-quad well tied to VAON (caught by LVS in `signoff/comparator.toml`),
+one divider tap's strap moved to the neighbouring piece (caught by LVS in
+`signoff/divider.toml`) and the VCORE pull-up's n-well tied to VAON (caught by
+LVS in `signoff/output.toml`).
 
 Make targets outside CI record longer runs, and their results, failures too,
 are in the datasheet and the design notes:
 
 | Target | What it runs | Output |
 |---|---|---|
-| `make mismatch` | 100 mismatch samples of the threshold bench at tt and ss_cold | `build/mismatch` |
+| `make mismatch` | 100 mismatch samples of the threshold bench at tt, ss_cold and ff_hot | `build/mismatch` |
 | `make crossings` | each block's shortest bench at the crossings of process, supply and passives | `build/crossings` |
 | `make trim` | falling and rising thresholds at all eight trim codes, three corners | `build/trim/trim.csv` |
 | `make overdrive` | delay for steps 10 to 200 mV below the threshold, three corners | `build/overdrive/overdrive.csv` |
 | `make records` | the model fitted at three corners, then 14,400 droops a corner through it | `build/records/records.csv` |
 | `make plots` | the datasheet's curves from the three targets above and a wakeup run | `doc/*.png` |
 | `make sequencer-sim`, `make flow` | the sequencer's Icarus benches and its OpenROAD flow | `build/sequencer_sim`, `build/flow` |
+| `make junctions` | the delay at ss_cold with every drawn well's junction at its zero-bias value | `build/junctions` |
+| `make gradient` | the threshold with the second stage's mirror copies offset by an assumed gradient | `build/gradient` |
+| `make divider-step` | VDIV against its final value after a VCORE step, tt and ss_cold | `build/divider_step` |
 
-`make mismatch` gave 6.73 mV sigma at tt and 7.43 mV at ss_cold, with
-hysteresis from 21.8 to 29.6 mV over all 200 samples, on the schematic of an
-earlier revision whose circuits differ only in the comparator's well-junction
-stand-ins and wire loads, and whose threshold bench ran its slow ramp over
-the whole range. `make crossings` found every binding figure met. Stretch rows gate
-nothing.
+On the drawn chain `make mismatch` gave 6.58 mV of threshold sigma at tt,
+7.17 mV at ss_cold and 7.17 mV at ff_hot over 100 samples each. The hysteresis
+stayed within 20 to 50 mV in every sample at tt (27.5 to 29.5 mV) and ss_cold
+(22.7 to 24.9 mV), but not at ff_hot, where 26 of the 100 samples are above
+50 mV, up to 78.4 mV. The schematics show the same tail, so the drawing did
+not cause it. It is open in `signoff/pending`, and the design notes trace it
+to the bias current's spread. `make crossings` found all 36 binding figures
+met. Stretch rows gate nothing.
 
 ## Layout
 
@@ -179,7 +194,7 @@ designing. `make netlist` refreshes the committed sequencer netlist after an
 RTL change; CI rebuilds it and compares.
 
 The project needs these tools: `signoff` (the sign-off command), ngspice,
-Magic, netgen and KLayout (for the comparator's DRC, LVS and extraction),
+Magic, netgen and KLayout (for the drawn blocks' DRC, LVS and extraction),
 Yosys with its built-in `read_slang`, Icarus Verilog (`iverilog`, `vvp`),
 OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and OpenSTA (`sta`),
 GNU make, and Python 3 with the packages in `requirements.txt` (numpy and scipy
