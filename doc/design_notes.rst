@@ -566,12 +566,16 @@ Within the bias, taking out the mismatch of the K = 4 pair alone gives
 branch (its PMOS copies and diode) alone 70.9 mV and of the PBIAS branch alone
 78.6 mV, so the loop and its NBIAS copy share the spread.
 
-This stays open in ``signoff/pending``. The levers are the bias current's
-spread (larger devices in the K = 4 pair, the loop mirror and the NBIAS
-branch) and the
-input pair's headroom at the rising trip at ff_hot. Neither was tried here.
-Both change a drawn block, and the start-up row, 1.13 us at ss_cold against
-1.2 us, has little room for larger gates in the bias loop.
+One attempt was run with the bias as a schematic in the otherwise drawn
+chain: the K = 4 pair at w=2 l=8 and the loop mirror and NBIAS copies at w=4
+l=8, four times the area at the same W/L. Over 30 samples at ff_hot, 3 were above 50 mV
+(up to 56.1 mV) against 9 (up to 68.8 mV) with the present bias schematic,
+but the start-up row failed at ss_cold with 1.51 us against 1.2 us with the
+larger gates in the loop (``signoff sim`` with a private copy of the
+bias schematic, ``build/lead/thr_ff_biasbig``, ``thr_ff_biassch`` and
+``startup_biasbig``). It was not kept. The tail stays open in
+``signoff/pending``. The levers left are a faster start-up path for a larger
+bias loop, and the input pair's headroom at the rising trip at ff_hot.
 
 Crossings
 ---------
