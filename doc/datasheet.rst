@@ -616,7 +616,7 @@ prints:
 - Hysteresis over mismatch at ff_hot. 26 of 100 mismatch samples are above
   the 50 mV ceiling, up to 78.4 mV, while tt and ss_cold stay inside the window
   in every sample (*mismatch*). The design notes trace it to the bias
-  current's spread, and give one attempt that was not kept.
+  current's spread, and give three attempts that were not kept.
 
 The extraction keeps each well junction only as an area capacitance. With the
 rest of every drawn block's well junctions added at zero bias, an upper bound,

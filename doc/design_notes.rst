@@ -566,16 +566,39 @@ Within the bias, taking out the mismatch of the K = 4 pair alone gives
 branch (its PMOS copies and diode) alone 70.9 mV and of the PBIAS branch alone
 78.6 mV, so the loop and its NBIAS copy share the spread.
 
-One attempt was run with the bias as a schematic in the otherwise drawn
-chain: the K = 4 pair at w=2 l=8 and the loop mirror and NBIAS copies at w=4
-l=8, four times the area at the same W/L. Over 30 samples at ff_hot, 3 were above 50 mV
-(up to 56.1 mV) against 9 (up to 68.8 mV) with the present bias schematic,
-but the start-up row failed at ss_cold with 1.51 us against 1.2 us with the
-larger gates in the loop (``signoff sim`` with a private copy of the
-bias schematic, ``build/lead/thr_ff_biasbig``, ``thr_ff_biassch`` and
-``startup_biasbig``). It was not kept. The tail stays open in
-``signoff/pending``. The levers left are a faster start-up path for a larger
-bias loop, and the input pair's headroom at the rising trip at ff_hot.
+Three attempts were run with the bias as a schematic in the otherwise drawn
+chain, each with 30 mismatch samples of the threshold bench at ff_hot and the
+start-up bench at ss_cold (``signoff sim`` with private copies of the bias
+schematic, ``build/lead/thr_ff_bias*`` and ``build/lead/startup_bias*``). The
+present bias schematic puts 9 of the 30 samples above 50 mV, up to 68.8 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Over 50 mV
+     - Highest
+     - Start-up at ss_cold
+   * - K = 4 pair, loop mirror and NBIAS copies at four times the area
+       (w=2 l=8 and w=4 l=8, the same W/L)
+     - 3 of 30
+     - 56.1 mV
+     - 1.51 us, missed
+   * - K = 4 pair alone at w=2 l=8
+     - 7 of 30
+     - 69.0 mV
+     - 1.12 us
+   * - the first, with the start-up kick XMk2 at l=1 for four times its current
+     - 3 of 30
+     - 56.1 mV
+     - 1.42 us, missed
+
+None meets both, so none was kept, and the tail stays open in
+``signoff/pending`` with its best figure, 26 of 100 samples above 50 mV on the
+drawn chain. The loop mirror's share needs the larger PMOS, and their gates
+cost the start-up row more than a stronger kick wins back. The levers left are
+a start-up path built for a larger loop, and the input pair's headroom at the
+rising trip at ff_hot.
 
 Crossings
 ---------

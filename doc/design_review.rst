@@ -331,7 +331,7 @@ drawing, and the table keeps the parts that stand.
      - ``make mismatch``: sigma 6.58, 7.17 and 7.17 mV; hysteresis inside
        20 to 50 mV in every sample at tt and ss_cold, but 26 of 100 samples
        above 50 mV at ff_hot (up to 78.4 mV), open in ``signoff/pending``
-       after one attempt that failed the start-up row.
+       after three attempts on the bias loop, none kept.
        ``make crossings``: 36 of 36 binding figures met. Design notes,
        sections "Mismatch on the drawn chain" and "Crossings".
    * - D6

@@ -143,9 +143,9 @@ On the drawn chain `make mismatch` gave 6.58 mV of threshold sigma at tt,
 stayed within 20 to 50 mV in every sample at tt (27.5 to 29.5 mV) and ss_cold
 (22.7 to 24.9 mV), but not at ff_hot, where 26 of the 100 samples are above
 50 mV, up to 78.4 mV. The schematics show the same tail, so the drawing did
-not cause it. The design notes trace it to the bias current's spread. A bias
-loop of four times the area shrank the tail but failed the start-up row, so it
-was not kept, and the tail is open in `signoff/pending`. `make crossings` found all 36 binding figures
+not cause it. The design notes trace it to the bias current's spread. Three attempts
+on the bias loop either left the tail or failed the start-up row, so none was
+kept, and the tail is open in `signoff/pending`. `make crossings` found all 36 binding figures
 met. Stretch rows gate nothing.
 
 ## Layout
