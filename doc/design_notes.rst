@@ -897,7 +897,7 @@ The first drawing missed the start-up row at ss_cold with 1.39 us (``signoff
 run signoff/bias.toml``). The wiring added about 30 fF on ``sloop`` and 30 to
 40 fF on ``nbl`` and ``pbl``, so the start-up kick stayed on longer and the
 loop overshot. Removing the extracted capacitors net by net was worth 0.16 us
-for ``sloop`` and 0.16 us for the loop nodes. A smaller XCsloop pushed the 1 us
+for ``sloop`` and 0.16 us for the loop nodes (start-up runs in ``build/h_bias``). A smaller XCsloop pushed the 1 us
 VAON ramp to 1.22 us, because that capacitor holds ``sloop`` low during a ramp,
 so XMpl went from w=1 to w=2 instead, and the loop detector trips earlier. The
 drawn bias then starts in 0.91, 1.09 and 0.81 us at tt, ss_cold and ff_hot in
@@ -916,7 +916,8 @@ units with the bias's finger shape and orientation, between dummies, 2 um
 inside their well. XVP and XVN are single 20 um fingers.
 
 The first drawing put the Schmitt trigger between two tall channels, which gave
-DET 6.2 fF of wire. DET costs about 0.15 ns per fF at ss_cold and VLOW 0.04 ns.
+DET 6.2 fF of wire. DET costs about 0.15 ns per fF at ss_cold and VLOW 0.04 ns
+(delay runs with those nets' extracted capacitors removed, ``build/h_output``).
 The Schmitt trigger now sits at the top edge with its PMOS in a small VAON well
 beside the NMOS, DET takes the track nearest that row, and static nets
 separate the DET, VLOW and RST_N tracks, which switch in opposite directions.

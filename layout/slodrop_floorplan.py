@@ -45,6 +45,12 @@ def load(build, name, target):
     return cell, top.dbbox(), labels
 
 
+def half_perimeter(points):
+    """The customary estimate of a net's length from its pins."""
+    xs, ys = [x for x, _ in points], [y for _, y in points]
+    return max(xs) - min(xs) + max(ys) - min(ys)
+
+
 def offset(box, column, side):
     """Below the column's last block, or beside the whole column with the tops level."""
     if side == "below":
@@ -77,8 +83,7 @@ def main(build, target_path):
             if not pins:
                 sys.exit(f"slodrop_{name} has no label {net}")
             points.append(pins[0])
-        xs, ys = [x for x, _ in points], [y for _, y in points]
-        length = max(xs) - min(xs) + max(ys) - min(ys)
+        length = half_perimeter(points)
         print(f"{net:8s} {length:10.1f} {length * WIRE_CAP:8.1f}")
 
     whole = top.dbbox()

@@ -64,11 +64,15 @@ def wells(ext):
             unit = int(line.split()[3]) / 1e8
         if not line.startswith("node"):
             continue
+        if unit is None:
+            sys.exit(f"{ext}: a node before the scale line")
         fields = shlex.split(line)
         if fields[1] in seen:
             continue
         seen.add(fields[1])
         counts = [int(v) for v in fields[7:]]
+        if len(counts) < 2 * len(DIODES):
+            sys.exit(f"{ext}: node {fields[1]} has too few area and perimeter counts")
         for cls in DIODES:
             area, perim = counts[2 * cls] * unit ** 2, counts[2 * cls + 1] * unit
             if area > 0:
