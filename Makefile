@@ -207,3 +207,53 @@ plots: $(WAKEUP_WAVE)
 	$(PYTHON) scripts/plot_datasheet.py --trim $(TRIM_OUT)/trim.csv --overdrive $(OVERDRIVE_OUT)/overdrive.csv \
 		--records $(RECORDS_OUT)/records.csv --wakeup $(WAKEUP_WAVE) \
 		--models $(RECORDS_OUT)/model/spec/model/*/model.json --out doc
+
+# bias currents at rest over mismatch at ss_cold, on the schematics, whose
+# device names the deck reads
+BIAS_SPREAD_CONFIG := sweeps/bias_spread.toml
+BIAS_SPREAD_CORNER ?= ss_cold
+BIAS_SPREAD_SAMPLES ?= 30
+BIAS_SPREAD_OUT := build/bias_spread
+BIAS_SPREAD_VALUES := $(BIAS_SPREAD_OUT)/spec/values.csv
+BIAS_SAMPLE_RUNS = $(sort $(wildcard $(BIAS_SPREAD_OUT)/spec/bias_currents/$(BIAS_SPREAD_CORNER)_sample_*))
+BIAS_GROUP_JOBS ?= 2
+BIAS_FIGURES := loop_ua,nbias_unit_ua,pbias_unit_ua,feeds_ua,stacks_ua,stage2_ua,output_ua,vaon_ua
+
+# Each group's mismatch is taken out of the same samples in turn, as CELL:INSTANCE patterns.
+BIAS_GROUPS := k_pair loop_mirror nbias_branch pbias_branch copies loop_resistor
+BIAS_GROUP_k_pair := slodrop_bias:XMn1 slodrop_bias:XMn2?
+BIAS_GROUP_loop_mirror := slodrop_bias:XMp1 slodrop_bias:XMp2
+BIAS_GROUP_nbias_branch := slodrop_bias:XMpna slodrop_bias:XMpnb slodrop_bias:XMnn
+BIAS_GROUP_pbias_branch := slodrop_bias:XMno? slodrop_bias:XMpo?
+BIAS_GROUP_copies := slodrop_comparator:XF[AB]? slodrop_stage2:XHY* slodrop_stage2:XDP slodrop_stage2:XKF \
+	slodrop_output:XRU?
+BIAS_GROUP_loop_resistor := slodrop_bias:XRs*
+
+.PHONY: bias-spread bias-groups
+
+# The summary fails on a sample that did not simulate. After a good summary the
+# target keeps signoff's own status.
+bias-spread: sequencer layout
+	rm -rf $(BIAS_SPREAD_OUT)
+	$(SIGNOFF) sim $(BIAS_SPREAD_CONFIG) bias_currents --schematic --samples $(BIAS_SPREAD_SAMPLES) \
+		--corner $(BIAS_SPREAD_CORNER) -j 2 --out $(BIAS_SPREAD_OUT); status=$$?; \
+	$(PYTHON) scripts/bias_spread.py $(BIAS_SPREAD_VALUES) --corner $(BIAS_SPREAD_CORNER) \
+		--samples $(BIAS_SPREAD_SAMPLES) || exit 1; \
+	echo "signoff sim exit status $$status"; exit $$status
+
+# Needs make bias-spread first. The first sample must give signoff's figures
+# exactly when rerun untouched, and again with the K = 4 pair's mult written
+# out as 1, which shows that a patched line keeps every draw in its place.
+bias-groups:
+	rm -rf $(BIAS_SPREAD_OUT)/groups
+	$(PYTHON) scripts/mismatch_groups.py $(firstword $(BIAS_SAMPLE_RUNS)) --group none \
+		--figures $(BIAS_FIGURES) --out $(BIAS_SPREAD_OUT)/groups/none
+	$(PYTHON) scripts/mismatch_groups.py $(firstword $(BIAS_SAMPLE_RUNS)) --group same_draws \
+		--devices $(patsubst %,'%',$(BIAS_GROUP_k_pair)) --mult 1 \
+		--figures $(BIAS_FIGURES) --out $(BIAS_SPREAD_OUT)/groups/same_draws
+	$(foreach group,$(BIAS_GROUPS),$(PYTHON) scripts/mismatch_groups.py $(BIAS_SAMPLE_RUNS) --group $(group) \
+		--devices $(patsubst %,'%',$(BIAS_GROUP_$(group))) --figures $(BIAS_FIGURES) -j $(BIAS_GROUP_JOBS) \
+		--out $(BIAS_SPREAD_OUT)/groups/$(group) &&) true
+	$(PYTHON) scripts/bias_spread.py $(BIAS_SPREAD_VALUES) \
+		$(foreach group,$(BIAS_GROUPS),$(BIAS_SPREAD_OUT)/groups/$(group)/figures.csv) \
+		--corner $(BIAS_SPREAD_CORNER) --samples $(BIAS_SPREAD_SAMPLES) --rst

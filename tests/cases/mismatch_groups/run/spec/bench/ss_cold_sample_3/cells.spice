@@ -1,0 +1,3 @@
+.subckt load A B
+R1 A B 4k
+.ends load
