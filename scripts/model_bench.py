@@ -127,18 +127,44 @@ def waveform(path, columns):
     return data.T
 
 
-def main():
+def start():
+    """The run's folder and deck fields, with the start-up file that ngspice reads there."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vaon = float(os.environ["SIGNOFF_VDD"])
     fields = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
               "ROOT": ROOT}
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    half = vaon / 2
+    return folder, fields
 
-    # divider ratio at every code
+
+def tap_ratios(folder, fields):
+    """The divider's VDIV/VCORE at every trim code."""
     names = ["ratio_code%d" % code for code in range(model.TRIM_CODES)]
     values = figures(run_deck("divider", folder, fields), names)
-    ratios = np.array([values[name] for name in names])
+    return np.array([values[name] for name in names])
+
+
+def threshold_figures(ratios, v_fall, v_rise):
+    """The model's thresholds at code 4 and its trim steps, by name, in mV."""
+    vth_fall = model.thresholds(ratios, v_fall)
+    vth_rise = model.thresholds(ratios, v_rise)
+    code = model.UNTRIMMED_CODE
+    steps = model.trim_steps(vth_fall)
+    return {
+        "vth_fall_mv": vth_fall[code] * 1000,
+        "vth_rise_mv": vth_rise[code] * 1000,
+        "hyst_mv": (v_rise - v_fall) / ratios[code] * 1000,
+        "offset_mv": (v_fall - 0.6) * 1000,
+        "trim_step_min_mv": steps.min() * 1000,
+        "trim_step_max_mv": steps.max() * 1000,
+    }
+
+
+def main():
+    folder, fields = start()
+    half = float(os.environ["SIGNOFF_VDD"]) / 2
+
+    # divider ratio at every code
+    ratios = tap_ratios(folder, fields)
     ratio = ratios[model.UNTRIMMED_CODE]
 
     # divider step response
@@ -236,12 +262,8 @@ def main():
     }
     (folder / "model.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
 
-    print("vth_fall_mv = %.2f" % (vth * 1000))
-    print("vth_rise_mv = %.2f" % (vth_rise[model.UNTRIMMED_CODE] * 1000))
-    print("hyst_mv = %.2f" % ((v_rise - v_fall) / ratio * 1000))
-    print("offset_mv = %.2f" % ((v_fall - 0.6) * 1000))
-    print("trim_step_min_mv = %.2f" % (model.trim_steps(vth_fall).min() * 1000))
-    print("trim_step_max_mv = %.2f" % (model.trim_steps(vth_fall).max() * 1000))
+    for name, value in threshold_figures(ratios, v_fall, v_rise).items():
+        print("%s = %.2f" % (name, value))
     print("chain_vth_fall_mv = %.2f" % (chain_vth * 1000))
     print("vth_error_mv = %.2f" % ((vth - chain_vth) * 1000))
     print("delay_ns = %.2f" % (delay * 1e9))

@@ -319,3 +319,38 @@ def test_waveform_reads_a_wrdata_file():
 def test_waveform_refuses_wrong_short_or_garbled_files(name):
     with pytest.raises((model_bench.BenchError, ValueError)):
         model_bench.waveform(CASES / name, ["v(vdiv)", "v(rst_n)"])
+
+
+def test_threshold_figures_from_known_ratios_and_trips():
+    ratios = np.array([0.40, 0.39, 0.38, 0.375, 0.37, 0.365, 0.36, 0.35])
+    found = model_bench.threshold_figures(ratios, 0.6, 0.61)
+    assert found["vth_fall_mv"] == pytest.approx(600 / 0.37)
+    assert found["vth_rise_mv"] == pytest.approx(610 / 0.37)
+    assert found["hyst_mv"] == pytest.approx(10 / 0.37)
+    assert found["offset_mv"] == pytest.approx(0.0, abs=1e-9)
+    steps = np.diff(600 / ratios)
+    assert found["trim_step_min_mv"] == pytest.approx(steps.min())
+    assert found["trim_step_max_mv"] == pytest.approx(steps.max())
+
+
+def test_threshold_figures_put_the_rising_trip_above_the_falling_one():
+    ratios = np.full(8, 0.37)
+    found = model_bench.threshold_figures(ratios, 0.61, 0.6)
+    assert found["vth_fall_mv"] > found["vth_rise_mv"]
+    assert found["hyst_mv"] == pytest.approx(-10 / 0.37)
+
+
+def test_threshold_figures_refuse_a_short_ratio_list():
+    with pytest.raises(ValueError):
+        model_bench.threshold_figures(np.full(7, 0.37), 0.6, 0.61)
+
+
+def test_trip_deck_runs_the_comparator_decks_fixture_and_first_ramp():
+    decks = ROOT / "bench" / "model"
+    trip = (decks / "trip.sp").read_text()
+    comparator = (decks / "comparator.sp").read_text()
+    fixture = ".include @ROOT@/bench/model/comparator.inc"
+    assert fixture in trip and fixture in comparator
+    ramp = comparator[comparator.index("tran 100n 558u"):comparator.index('echo "vdiv_rise_mv')]
+    assert ramp in trip
+    assert comparator[:comparator.index(fixture)].splitlines()[1:] == trip[:trip.index(fixture)].splitlines()[1:]
