@@ -220,7 +220,7 @@ BIAS_GROUP_JOBS ?= 2
 BIAS_FIGURES := loop_ua,nbias_unit_ua,pbias_unit_ua,feeds_ua,stacks_ua,stage2_ua,output_ua,vaon_ua
 
 # Each group's mismatch is taken out of the same samples in turn, as CELL:INSTANCE patterns.
-BIAS_GROUPS := k_pair loop_mirror nbias_branch pbias_branch copies loop_resistor
+BIAS_GROUPS := k_pair loop_mirror nbias_branch pbias_branch copies loop_resistor all_groups
 BIAS_GROUP_k_pair := slodrop_bias:XMn1 slodrop_bias:XMn2?
 BIAS_GROUP_loop_mirror := slodrop_bias:XMp1 slodrop_bias:XMp2
 BIAS_GROUP_nbias_branch := slodrop_bias:XMpna slodrop_bias:XMpnb slodrop_bias:XMnn
@@ -228,6 +228,7 @@ BIAS_GROUP_pbias_branch := slodrop_bias:XMno? slodrop_bias:XMpo?
 BIAS_GROUP_copies := slodrop_comparator:XF[AB]? slodrop_stage2:XHY* slodrop_stage2:XDP slodrop_stage2:XKF \
 	slodrop_output:XRU?
 BIAS_GROUP_loop_resistor := slodrop_bias:XRs*
+BIAS_GROUP_all_groups := $(foreach group,$(filter-out all_groups,$(BIAS_GROUPS)),$(BIAS_GROUP_$(group)))
 
 .PHONY: bias-spread bias-groups
 

@@ -43,7 +43,7 @@ let pbias_branch = 0 * time
 foreach device $pbias_diodes
   let pbias_branch = pbias_branch + abs(@m.xdut.{$device}.{$pfet}[id])
 end
-let pbias_unit = pbias_branch / 4
+let pbias_unit = pbias_branch / $#pbias_diodes
 let nbias_unit = 0 * time
 foreach device $nbias_diode
   let nbias_unit = nbias_unit + abs(@m.xdut.{$device}.{$nfet}[id])

@@ -1058,3 +1058,123 @@ faults. Every configuration ended SIGNOFF PASS. The hysteresis-phase and
 trim-order faults now patch the second stage's and the divider's layout
 scripts, since the detector simulates those blocks' extractions and a
 schematic patch would no longer reach the simulation.
+
+Bias current spread
+-------------------
+
+Every current in the macro is a copy of the beta multiplier's loop current:
+the K = 4 pair (XMn1 against XMn2a-d) and the 299 kOhm resistor set it, the
+loop's PMOS mirror (XMp1, XMp2) closes the loop, the NBIAS branch (XMpna and
+XMpnb into the diode XMnn) doubles it, and the PBIAS branch (XMno1-4 into the
+diodes XMpo1-4) makes PBIAS, whose unit copies feed the comparator's battery
+nodes, the second stage's hysteresis units, keeper and DET pull-up, and the
+output block's READY pull-up. We measured how far each of these currents
+spreads over mismatch, and which devices the spread comes from, as the
+baseline for a new bias.
+
+The testbench ``bench/bias_currents.sp`` holds the analog chain at rest
+(PD falling at 1 us, VCORE at the corner's value) and averages each current
+from 9 to 10 us, well past start-up. It reads device currents by instance
+name, so it runs on the schematics only (``signoff sim --schematic``), and a
+new bias needs only the name lists at the top of its control section changed.
+The series hysteresis units and READY pull-up are read at their top device.
+The nominal run at ss_cold gives 8.81 uA of VAON current
+(``build/bias_nominal``), the nominal figure that the design review gives in
+its section "Review of the drawn chain before assembly".
+
+``make bias-spread`` runs the testbench over 30 fixed-seed mismatch samples
+at ss_cold (``build/bias_spread``). ``make bias-groups`` then reruns copies of
+the same 30 sample decks with one group's mismatch taken out at a time, by a
+``mult`` of 1e12 on the group's devices (``scripts/mismatch_groups.py``,
+``build/bias_spread/groups``). The kit's ``nfet_g5v0d10v5``,
+``pfet_g5v0d10v5`` and ``res_high_po`` divide their mismatch draw by
+``sqrt(l*w*mult)`` and use ``mult`` nowhere else, so the group keeps its
+nominal current and every other device keeps its draw. Two reruns of sample 1
+check this: untouched, and with the K = 4 pair's ``mult`` written out as 1,
+both gave every figure as signoff had printed it.
+
+The table gives each current's mean and sigma, and its sigma/mean with all
+mismatch and with each group taken out. The groups are those of the Makefile's
+``BIAS_GROUP_*`` lists. The copies are the comparator's battery feeds XFA1-3
+and XFB1-3, the second stage's XHY1-10, XDP and XKF, and the output block's
+XRU1-2, and ``all_groups`` takes out every group at once. The columns Feeds
+and Stacks are the comparator's six feeds and its two stack loads (XLA, XLB)
+together, and Stage 2 and Output are the PBIAS copies of those blocks.
+
+========================= ===== ========== ========== ===== ====== ======= ====== =====
+                          Loop  NBIAS unit PBIAS unit Feeds Stacks Stage 2 Output VAON
+========================= ===== ========== ========== ===== ====== ======= ====== =====
+Mean (uA)                 0.170 0.351      0.351      2.068 2.183  0.385   0.169  9.104
+Sigma (uA)                0.017 0.049      0.049      0.294 0.315  0.052   0.023  1.270
+All mismatch (%)          10.3  14.0       14.0       14.2  14.4   13.4    13.6   13.9
+Without k_pair (%)        7.7   12.5       12.5       12.7  12.7   12.0    12.1   12.2
+Without loop_mirror (%)   6.2   7.5        8.1        8.2   8.5    7.9     8.0    8.2
+Without nbias_branch (%)  10.3  13.4       13.4       13.6  14.0   12.8    13.1   13.6
+Without pbias_branch (%)  10.3  14.0       13.9       14.3  14.5   13.5    13.7   14.0
+Without copies (%)        10.3  14.0       14.0       13.9  14.1   13.6    13.5   13.7
+Without loop_resistor (%) 10.3  14.0       14.0       14.2  14.4   13.4    13.6   13.9
+Without all_groups (%)    0.0   0.0        0.0        0.0   1.5    0.0     0.0    1.1
+========================= ===== ========== ========== ===== ====== ======= ====== =====
+
+The loop's PMOS mirror dominates. Taking its two devices' mismatch out
+removes about two thirds of the variance of every current (65 % of the VAON
+total's, 71 % of the NBIAS unit's), since XMp2 is also the reference that the
+NBIAS branch copies. The K = 4 pair comes next with about a quarter (24 % of
+the VAON total, 44 % of the loop current itself), and the NBIAS branch adds
+5 to 8 %. The PBIAS branch, the unit copies in the other blocks and the loop
+resistor are each within the sampling noise of 30 samples. With every group
+taken out no current spreads by more than 1.5 %, so the groups account for
+the whole spread.
+
+The VAON current spans 6.03 to 11.20 uA over the 30 samples, 13.9 % of sigma.
+The design review's eight samples on the extracted chain gave 18 %. Those
+are other draws, since the extracted netlists hold their devices in another
+order, and a sigma from eight samples is itself uncertain by about a
+quarter. The rows that follow the current (delay and start-up at ss_cold, the
+hysteresis at ff_hot) were not rerun here.
+
+Model threshold on its own bench
+--------------------------------
+
+The row ``model_threshold`` judges the model's falling threshold at trim code
+4, which needs nothing but the divider's tap ratios and the comparator's trip
+level. It used to read the model bench, so the trim-order fault aimed at it
+reran the whole model bench, fits and chain checks included, at every corner.
+The row now reads the command bench ``model_threshold``
+(``scripts/model_threshold.py``). It runs the model bench's divider deck and
+the first run of its comparator deck, the slow ramp at VDIV
+(``bench/model/trip.sp``, which shares the comparator deck's fixture,
+``bench/model/comparator.inc``), and prints the threshold figures through the
+same function as the model bench. The model bench keeps its own figures and
+the ``model_agreement`` row.
+
+Both benches print the same thresholds, and the new one takes seconds where
+the model bench takes minutes (``signoff sim`` of each with ``--samples 0``,
+one corner at a time on a shared machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold, both benches
+     - ``model_threshold``
+     - ``model``
+   * - tt
+     - 1622.9 mV
+     - 18 s
+     - 5 min 23 s
+   * - ss_cold
+     - 1621.8 mV
+     - 17 s
+     - 6 min 37 s
+   * - ff_hot
+     - 1629.8 mV
+     - 11 s
+     - 6 min 26 s
+
+The runs are ``build/model_threshold_tt``, ``build/model_threshold_corners``,
+``build/model_tt``, ``build/model_ss_cold`` and ``build/model_ff_hot``. With
+the trim-order patch applied to a copy of the project and the divider's
+layout rebuilt, ``model_threshold`` printed 1579.85 mV at tt, so the row fails
+as the fault expects (``build/fault_tt`` in that copy). The fault's own run
+under ``signoff run`` was not made here.

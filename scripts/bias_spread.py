@@ -11,16 +11,16 @@ from pathlib import Path
 
 from values_table import ValuesError, read_rows
 
-# signoff's row, the deck's figure and its name in the table
+# signoff's row, the deck's figure and its column in the table
 CURRENTS = [
     ("bias_loop", "loop_ua", "Loop"),
     ("bias_nbias_unit", "nbias_unit_ua", "NBIAS unit"),
     ("bias_pbias_unit", "pbias_unit_ua", "PBIAS unit"),
-    ("bias_feeds", "feeds_ua", "Comparator feeds"),
-    ("bias_stacks", "stacks_ua", "Comparator stacks"),
-    ("bias_stage2", "stage2_ua", "Second stage"),
-    ("bias_output", "output_ua", "Output block"),
-    ("bias_vaon", "vaon_ua", "VAON total"),
+    ("bias_feeds", "feeds_ua", "Feeds"),
+    ("bias_stacks", "stacks_ua", "Stacks"),
+    ("bias_stage2", "stage2_ua", "Stage 2"),
+    ("bias_output", "output_ua", "Output"),
+    ("bias_vaon", "vaon_ua", "VAON"),
 ]
 FIGURES = [figure for _, figure, _ in CURRENTS]
 ALL = "all"
@@ -104,15 +104,14 @@ def spread(samples, corner, count):
 
 
 def table(columns, rst=False):
-    """Mean and sigma with all mismatch, then sigma/mean in % for each column."""
-    names = list(columns)
-    head = ["Current", "Mean (uA)", "Sigma (uA)"] + [
-        "All mismatch (%)" if name == ALL else f"Without {name.replace('_', ' ')} (%)" for name in names]
-    body = []
-    for _, figure, label in CURRENTS:
-        mean, sigma, _ = columns[ALL][figure]
-        body.append([label, f"{mean:.3f}", f"{sigma:.3f}"]
-                    + [f"{columns[name][figure][2] * 100:.1f}" for name in names])
+    """One column a current: mean and sigma with all mismatch, then sigma/mean in % with all
+    mismatch and without each group."""
+    head = [""] + [label for _, _, label in CURRENTS]
+    body = [["Mean (uA)"] + [f"{columns[ALL][figure][0]:.3f}" for figure in FIGURES],
+            ["Sigma (uA)"] + [f"{columns[ALL][figure][1]:.3f}" for figure in FIGURES]]
+    for name, found in columns.items():
+        label = "All mismatch (%)" if name == ALL else f"Without {name} (%)"
+        body.append([label] + [f"{found[figure][2] * 100:.1f}" for figure in FIGURES])
     if not rst:
         lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
         return "\n".join(lines + ["| " + " | ".join(row) + " |" for row in body])

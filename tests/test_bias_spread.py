@@ -27,20 +27,24 @@ def test_a_group_halves_the_spread():
     assert found["vaon_ua"] == pytest.approx((88.0, 4.0, 1 / 22))
 
 
-def test_table_puts_each_column_in_its_place(capsys):
+def test_table_puts_each_figure_in_its_place(capsys):
     assert bias_spread.main([str(CASES / "known.csv"), str(CASES / "group.csv"),
                              "--corner", "ss_cold", "--samples", "3"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0].split(" | ")[3:] == ["All mismatch (%)", "Without k pair (%) |"]
-    assert lines[2] == "| Loop | 2.000 | 1.000 | 50.0 | 25.0 |"
-    assert lines[9] == "| VAON total | 88.000 | 8.000 | 9.1 | 4.5 |"
+    assert lines[0] == "|  | Loop | NBIAS unit | PBIAS unit | Feeds | Stacks | Stage 2 | Output | VAON |"
+    assert lines[2] == "| Mean (uA) | 2.000 | 22.000 | 33.000 | 44.000 | 55.000 | 66.000 | 77.000 | 88.000 |"
+    assert lines[3] == "| Sigma (uA) | 1.000 | 2.000 | 3.000 | 4.000 | 5.000 | 6.000 | 7.000 | 8.000 |"
+    assert lines[4] == "| All mismatch (%) | 50.0 | 9.1 | 9.1 | 9.1 | 9.1 | 9.1 | 9.1 | 9.1 |"
+    assert lines[5] == "| Without k_pair (%) | 25.0 | 4.5 | 4.5 | 4.5 | 4.5 | 4.5 | 4.5 | 4.5 |"
 
 
 def test_rst_table_rows(capsys):
     assert bias_spread.main([str(CASES / "known.csv"), "--corner", "ss_cold", "--samples", "3", "--rst"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == lines[2] == lines[11]
-    assert lines[3].split() == ["Loop", "2.000", "1.000", "50.0"]
+    assert lines[0] == lines[2] == lines[6]
+    assert lines[3].split() == ["Mean", "(uA)", "2.000", "22.000", "33.000", "44.000", "55.000", "66.000",
+                                "77.000", "88.000"]
+    assert lines[5].split()[3:5] == ["50.0", "9.1"]
 
 
 @pytest.mark.parametrize("arguments", [
