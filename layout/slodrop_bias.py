@@ -2,9 +2,9 @@
 import sys
 
 from sky130_passives import MET4, RES_SPACE, RES_W, VIA3, mim, res_extent, res_implants, resistor
-from sky130_units import (HVI, MET1, MET2, MET3, NWELL, RING_W, ROW_GAP, STRAP_PITCH, STRAP_W, STRIP, TRACK_MARGIN,
-                          TRACK_W, VIA1, VIA2, Channel, Shapes, Unit, level, place, ring, row, snap, strap_spans,
-                          straps, wire, write)
+from sky130_units import (HVI, MET1, MET2, MET3, NSDM, NWELL, RING_W, ROW_GAP, STRAP_PITCH, STRAP_W, STRIP, TAP,
+                          TAP_GAP, TAP_W, TRACK_MARGIN, TRACK_W, VIA1, VIA2, Channel, Shapes, Unit, level, place, ring,
+                          row, snap, strip, strap_spans, straps, wire, write)
 
 # Device sizes in um, as in spice/slodrop_bias.spice
 PIECES, PIECE_L = 27, 18.70      # XRs1-27
@@ -18,10 +18,27 @@ BOOST_W, BOOST_FINGERS = 3, 4    # XMb2, w=12 l=1
 
 MIRROR_WELL = 2.0                # n-well beyond the ratioed PMOS
 WELL_TO_NDIFF = 1.0
+WELL_MARGIN = 1.5                # VAON well inside the thick-oxide marker and clear of the ring
 PLATE_SPACE = 1.6                # capm to unrelated metal3, above Magic's 1.34
 RES_INDENT = 0.6                 # keeps the first piece's poly clear of the ring's tap (poly.9, 0.48)
 TRACK_PITCH = 0.9                # wider than the shared 0.6, for less coupling between tracks
 TOP_PLATE_W = 0.6                # metal4 from a capacitor to its strap
+
+
+class EndUnit(Unit):
+    """A tied PMOS dummy with a second well tap on its right, for the end of a row of long devices.
+
+    A long unit's drain end lies more than 15 um from its own tap (LU.3), and at the end of a row
+    no neighbour's tap is near it.
+    """
+
+    def __init__(self, w, l):
+        super().__init__("mvpfet", w, l, 1, True, tied=True)
+        x = self.width + TAP_GAP + TAP_W / 2
+        self.shapes.add(TAP, x - TAP_W / 2, 0, x + TAP_W / 2, w)
+        self.shapes.add(NSDM, self.width + 0.125, -0.125, x + TAP_W / 2 + 0.125, w + 0.125)
+        self.pins.append(("B", x, strip(self.shapes, x, 0, w, 0.125, True), 1))
+        self.active = (self.active[0], 0, x + TAP_W / 2, w)
 
 
 def nets(d, g, s, b=None):
@@ -39,14 +56,17 @@ P_DUMMY = nets("VAON", "VAON", "VAON")
 def pair_rows():
     """Mn2a-p in two rows of eight around a row holding Mn1, each between dummies.
 
-    The outer rows face the middle one with their drains and gates, so pbl and nbl stay in the two
-    channels between the rows, and src leaves outwards.
+    Each row of copies is two units of four fingers, which share their drains and take one gate riser
+    each, so pbl and nbl carry little wire. Magic still extracts one device a finger. The outer rows
+    face the middle one with their drains and gates, so pbl and nbl stay in the two channels between
+    the rows, and src leaves outwards.
     """
-    pair = unit("mvnfet", PAIR_W, PAIR_L)
+    four = Unit("mvnfet", PAIR_W, PAIR_L, 4, False)
+    single = unit("mvnfet", PAIR_W, PAIR_L)
     dummy = unit("mvnfet", PAIR_W, PAIR_L, True, tied=True)
     copy = nets("pbl", "nbl", "src", "VSS")
-    copies = [(dummy, N_DUMMY)] + [(pair, copy)] * 8 + [(dummy, N_DUMMY)]
-    middle = [(dummy, N_DUMMY), (pair, nets("nbl", "nbl", "VSS")), (dummy, N_DUMMY)]
+    copies = [(dummy, N_DUMMY), (four, copy), (four, copy), (dummy, N_DUMMY)]
+    middle = [(dummy, N_DUMMY), (single, nets("nbl", "nbl", "VSS")), (dummy, N_DUMMY)]
     return row(copies, ROW_GAP, True), row(middle, ROW_GAP, False), row(copies, ROW_GAP, False)
 
 
@@ -89,9 +109,9 @@ def nunit_row():
 def loop_row():
     """Loop mirror, Mp2 between Mp1 and the NBIAS copy, between dummies."""
     loop = unit("mvpfet", LOOP_W, LOOP_L)
-    dummy = unit("mvpfet", LOOP_W, LOOP_L, tied=True)
+    dummy = unit("mvpfet", LOOP_W, LOOP_L, True, tied=True)
     return row([(dummy, P_DUMMY), (loop, nets("nbl", "pbl", "VAON")), (loop, nets("pbl", "pbl", "VAON")),
-                (loop, nets("NBIAS", "pbl", "VAON")), (dummy, P_DUMMY)], ROW_GAP, True)
+                (loop, nets("NBIAS", "pbl", "VAON")), (EndUnit(LOOP_W, LOOP_L), P_DUMMY)], ROW_GAP, True)
 
 
 def punit_row():
@@ -206,7 +226,9 @@ def draw(path):
     channels = []
 
     everything = [one for placed in rows.values() for one in placed]
-    half_width = max(max(abs(one.active()[0]), abs(one.active()[2])) for one in everything) + MIRROR_WELL
+    pmos = [one for name, kind in STACK if kind == "p" for one in rows[name]]
+    half_width = max(max(abs(one.active()[0]), abs(one.active()[2])) + MIRROR_WELL + (WELL_MARGIN if one in pmos else 0)
+                     for one in everything)
     left = -half_width
 
     def active(name, side):
@@ -255,7 +277,6 @@ def draw(path):
     ring_top = max(top_tracks.values()) + TRACK_MARGIN + 1.0
 
     # VAON well over the PMOS rows, the ratioed devices two microns inside it
-    pmos = [one for name, kind in STACK if kind == "p" for one in rows[name]]
     well = (min(one.active()[0] for one in pmos) - MIRROR_WELL, well_low,
             max(one.active()[2] for one in pmos) + MIRROR_WELL, well_high)
     add(NWELL, *well)
