@@ -2,7 +2,7 @@
 import sys
 
 from sky130_passives import MET4, RES_SPACE, RES_W, VIA3, mim, res_extent, res_implants, resistor
-from sky130_units import (HVI, MET1, MET2, MET3, NSDM, NWELL, RING_W, ROW_GAP, STRAP_PITCH, STRAP_W, STRIP, TAP,
+from sky130_units import (BAR_GAP, BAR_H, CUT, ENDCAP, HVI, LI, LICON, NPC, POLY, SD, MET1, MET2, MET3, NSDM, NWELL, RING_W, ROW_GAP, STRAP_PITCH, STRAP_W, STRIP, TAP,
                           TAP_GAP, TAP_W, TRACK_MARGIN, TRACK_W, VIA1, VIA2, Channel, Shapes, Unit, level, place, ring,
                           row, snap, strip, strap_spans, straps, wire, write)
 
@@ -18,6 +18,7 @@ BOOST_W, BOOST_FINGERS = 3, 4    # XMb2, w=12 l=1
 
 MIRROR_WELL = 2.0                # n-well beyond the ratioed PMOS
 WELL_TO_NDIFF = 1.0
+TAB = 0.6                        # a long gate's contact tab
 WELL_MARGIN = 1.5                # VAON well inside the thick-oxide marker and clear of the ring
 PLATE_SPACE = 1.6                # capm to unrelated metal3, above Magic's 1.34
 RES_INDENT = 0.6                 # keeps the first piece's poly clear of the ring's tap (poly.9, 0.48)
@@ -25,7 +26,38 @@ TRACK_PITCH = 0.9                # wider than the shared 0.6, for less coupling 
 TOP_PLATE_W = 0.6                # metal4 from a capacitor to its strap
 
 
-class EndUnit(Unit):
+class LongUnit(Unit):
+    """A single long finger whose gate is contacted by a short tab at its source end.
+
+    The full-length bar of a long gate adds about 5 fF of poly and li at l = 20, which the loop and
+    NBIAS nodes can't afford, so the finger stops at its end cap and only the tab reaches the bar.
+    """
+
+    def __init__(self, kind, w, l, gate_up=False, tied=False):
+        super().__init__(kind, w, l, 1, gate_up, tied=tied)
+        bar = w + BAR_GAP if gate_up else -BAR_GAP - BAR_H
+        ly = bar + 0.08
+        tab = (SD, SD + TAB)
+        kept = []
+        for box in self.shapes.boxes:
+            layer, x1, y1, x2, y2 = box
+            if layer == POLY:
+                continue
+            if layer in (LICON, NPC, LI) and (y1 <= ly <= y2 or y1 <= ly + CUT <= y2) and (y2 < 0 or y1 > w):
+                continue
+            kept.append(box)
+        self.shapes.boxes = kept
+        add = self.shapes.add
+        add(POLY, SD, -ENDCAP, SD + l, w + ENDCAP)
+        add(POLY, tab[0], min(bar, 0), tab[1], max(bar + BAR_H, w))
+        x = snap(SD + (TAB - CUT) / 2)
+        add(LICON, x, ly, x + CUT, ly + CUT)
+        add(NPC, x - 0.1, ly - 0.1, x + CUT + 0.1, ly + CUT + 0.1)
+        gx = self.pins[-1][1]
+        add(LI, min(x - 0.08, gx - CUT / 2), ly, max(x + CUT + 0.08, gx + CUT / 2), ly + CUT)
+
+
+class EndUnit(LongUnit):
     """A tied PMOS dummy with a second well tap on its right, for the end of a row of long devices.
 
     A long unit's drain end lies more than 15 um from its own tap (LU.3), and at the end of a row
@@ -33,7 +65,7 @@ class EndUnit(Unit):
     """
 
     def __init__(self, w, l):
-        super().__init__("mvpfet", w, l, 1, True, tied=True)
+        super().__init__("mvpfet", w, l, True, tied=True)
         x = self.width + TAP_GAP + TAP_W / 2
         self.shapes.add(TAP, x - TAP_W / 2, 0, x + TAP_W / 2, w)
         self.shapes.add(NSDM, self.width + 0.125, -0.125, x + TAP_W / 2 + 0.125, w + 0.125)
@@ -72,7 +104,7 @@ def pair_rows():
 
 def detector_row():
     """Loop detector and the small NMOS of the kick and clamps."""
-    long = unit("mvnfet", 0.42, 20)
+    long = LongUnit("mvnfet", 0.42, 20)
     mid = unit("mvnfet", 0.42, 4)
     short = unit("mvnfet", 0.42, 0.5)
     return row([(long, nets("nla", "nbl", "nlb", "VSS")), (long, nets("nlb", "nbl", "VSS")),
@@ -84,7 +116,7 @@ def detector_row():
 
 def output_row():
     """Output detector, boost, BIAS_OK buffer and the NBIAS clamp."""
-    sink = unit("mvnfet", SINK_W, SINK_L)
+    sink = LongUnit("mvnfet", SINK_W, SINK_L)
     mid = unit("mvnfet", 0.42, 4)
     short = unit("mvnfet", 0.42, 0.5)
     wide = unit("mvnfet", 1, 0.5)
@@ -108,8 +140,8 @@ def nunit_row():
 
 def loop_row():
     """Loop mirror, Mp2 between Mp1 and the NBIAS copy, between dummies."""
-    loop = unit("mvpfet", LOOP_W, LOOP_L)
-    dummy = unit("mvpfet", LOOP_W, LOOP_L, True, tied=True)
+    loop = LongUnit("mvpfet", LOOP_W, LOOP_L)
+    dummy = LongUnit("mvpfet", LOOP_W, LOOP_L, True, tied=True)
     return row([(dummy, P_DUMMY), (loop, nets("nbl", "pbl", "VAON")), (loop, nets("pbl", "pbl", "VAON")),
                 (loop, nets("NBIAS", "pbl", "VAON")), (EndUnit(LOOP_W, LOOP_L), P_DUMMY)], ROW_GAP, True)
 
@@ -128,7 +160,7 @@ def kick_row():
     source = unit("mvpfet", 2, 4)
     kick = unit("mvpfet", 0.42, 1)
     kick_loop = unit("mvpfet", 0.42, 4)
-    kick_nbias = unit("mvpfet", 0.42, 20)
+    kick_nbias = LongUnit("mvpfet", 0.42, 20)
     small = unit("mvpfet", 1, 0.5)
     wide = unit("mvpfet", 2, 0.5)
     return row([(kick_nbias, nets("NBIAS", "sloop", "k1", "VAON")), (kick_loop, nets("nbl", "sloop", "k1", "VAON")),
