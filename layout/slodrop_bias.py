@@ -2,9 +2,10 @@
 import sys
 
 from sky130_passives import MET4, RES_SPACE, RES_W, VIA3, mim, res_extent, res_implants, resistor
-from sky130_units import (BAR_GAP, BAR_H, CUT, ENDCAP, HVI, LI, LICON, NPC, POLY, SD, MET1, MET2, MET3, NSDM, NWELL, RING_W, ROW_GAP, STRAP_PITCH, STRAP_W, STRIP, TAP,
-                          TAP_GAP, TAP_W, TRACK_MARGIN, TRACK_W, VIA1, VIA2, Channel, Shapes, Unit, level, place, ring,
-                          row, snap, strip, strap_spans, straps, wire, write)
+from sky130_units import (BAR_GAP, BAR_H, CUT, ENDCAP, HVI, LI, LICON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY,
+                          RING_W, ROW_GAP, SD, STRAP_PITCH, STRAP_W, STRIP, TAP, TAP_GAP, TAP_W, TRACK_MARGIN, TRACK_W,
+                          VIA1, VIA2, Channel, Shapes, Unit, level, place, ring, row, snap, strip, strap_spans, straps,
+                          wire, write)
 
 # Device sizes in um, as in spice/slodrop_bias.spice
 PIECES, PIECE_L = 27, 18.70      # XRs1-27
@@ -40,7 +41,7 @@ class LongUnit(Unit):
         tab = (SD, SD + TAB)
         kept = []
         for box in self.shapes.boxes:
-            layer, x1, y1, x2, y2 = box
+            layer, _, y1, _, y2 = box
             if layer == POLY:
                 continue
             if layer in (LICON, NPC, LI) and (y1 <= ly <= y2 or y1 <= ly + CUT <= y2) and (y2 < 0 or y1 > w):
