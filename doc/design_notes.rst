@@ -905,10 +905,10 @@ on ``nbl`` and 29.6 fF on ``sloop``, against 28.5, 38.3 and 28.1 fF in the
 K = 4 drawing. Most of the rise on ``nbl`` is the poly of the seventeen gates
 of the pair. The drawn bias starts in 1.14 us at tt and ff_hot (``signoff run
 signoff/bias.toml``), against 0.89 us on the schematic alone (``signoff sim``
-in ``build/sch_startup``). At ss_cold that
-run stops with no VDIV hold in the 10 us ramp's window. ``sense`` keeps about
-0.7 V through the 2 us that VAON is off, so BIAS_OK follows VAON from the start
-of the ramp and the divider's precharge never goes high. The schematic alone
+in ``build/sch_startup``). At ss_cold that run stops with no VDIV hold in the
+10 us ramp's window. ``sense`` keeps about 0.7 V through the 2 us that VAON is
+off, so BIAS_OK follows VAON from the start of the ramp and the divider's
+precharge never goes high. The schematic alone
 does the same, and passes only on a short precharge pulse at 20 us (step decks
 from both runs' ss_cold decks in ``build/dbg`` and ``build/dbg_sch``).
 
