@@ -881,36 +881,27 @@ precharge release at ss_cold from 0.93 to 1.05 us, so XCt is now 23 um
 Drawn bias generator
 --------------------
 
-``layout/slodrop_bias.py`` draws the bias (98.7 by 120.0 um) as nine rows of
-units above a band that holds the resistor and the two MIMs. The K = 16 pair
-takes three rows: XMn1 between two dummies in the middle row, and XMn2a-p in
-the rows above and below it, each row two units of four fingers between
-dummies, so XMn1 sits at the centroid of the sixteen. The outer rows face the
-middle one with their drains and gates, so ``pbl`` and ``nbl`` stay in the two
-channels between the three rows and ``src`` leaves outwards. The loop mirror
-row holds XMp1, XMp2 and XMpna in that order between two dummies of the same
-w=0.5 l=16, and sets the block's width. The dummy at its right end carries a
-second well tap, because the drain end of a 16 um gate is otherwise more than
-15 um from any n-tap (LU.3). XMpl moved to the kick row. The resistor is the
-27 pieces of the schematic with a dummy piece at each end, and the last piece's
-free head drops straight to the ring. The block is 22.5 um wider and 8.6 um
-taller than the drawing of the K = 4 loop, and none of the floorplan's
-inter-block wires moved by more than 0.1 fF.
+``layout/slodrop_bias.py`` draws the bias (76.2 by 111.4 um) as seven rows of
+units above a band that holds the resistor and the two MIMs. The K = 4 pair is
+one row, 2 2 1 2 2 with a dummy at each end. The loop mirror, the PBIAS diode
+units with the output detector's unit, and the NBIAS units each sit between
+dummies, and the VAON well holds the three PMOS rows 2 um beyond the ratioed
+devices. The resistor is 32 pieces of 18.70 um with a dummy piece at each end.
+Every ``res_high_po`` piece carries its own head, so the schematic lists the
+same 32 pieces, re-lengthed from two 316 um pieces for the same loop current
+(0.2504 uA at tt before and after, a bias-alone deck in ``build/h_bias``). The
+delay at ss_cold moved by less than 0.05 ns with it (75.42 against 75.46 ns,
+``signoff sim`` of the delay bench in ``build/h_bias``).
 
-Each long single-finger device (l of 16 and 20) is contacted by a short poly
-tab at its source end instead of a bar along its whole gate, which saved about
-2 fF a device (4.96 against 2.94 fF of gate wiring at l = 20, Magic on one
-unit). With that, the extracted wiring totals are 36.3 fF on ``pbl``, 54.7 fF
-on ``nbl`` and 29.6 fF on ``sloop``, against 28.5, 38.3 and 28.1 fF in the
-K = 4 drawing. Most of the rise on ``nbl`` is the poly of the seventeen gates
-of the pair. The drawn bias starts in 1.14 us at tt and ff_hot (``signoff run
-signoff/bias.toml``), against 0.89 us on the schematic alone (``signoff sim``
-in ``build/sch_startup``). At ss_cold that run stops with no VDIV hold in the
-10 us ramp's window. ``sense`` keeps about 0.7 V through the 2 us that VAON is
-off, so BIAS_OK follows VAON from the start of the ramp and the divider's
-precharge never goes high. The schematic alone
-does the same, and passes only on a short precharge pulse at 20 us (step decks
-from both runs' ss_cold decks in ``build/dbg`` and ``build/dbg_sch``).
+The first drawing missed the start-up row at ss_cold with 1.39 us (``signoff
+run signoff/bias.toml``). The wiring added about 30 fF on ``sloop`` and 30 to
+40 fF on ``nbl`` and ``pbl``, so the start-up kick stayed on longer and the
+loop overshot. Removing the extracted capacitors net by net was worth 0.16 us
+for ``sloop`` and 0.16 us for the loop nodes (start-up runs in ``build/h_bias``). A smaller XCsloop pushed the 1 us
+VAON ramp to 1.22 us, because that capacitor holds ``sloop`` low during a ramp,
+so XMpl went from w=1 to w=2 instead, and the loop detector trips earlier. The
+drawn bias then starts in 0.91, 1.09 and 0.81 us at tt, ss_cold and ff_hot in
+its own configuration.
 
 Drawn output block
 ------------------

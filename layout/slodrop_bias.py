@@ -2,76 +2,24 @@
 import sys
 
 from sky130_passives import MET4, RES_SPACE, RES_W, VIA3, mim, res_extent, res_implants, resistor
-from sky130_units import (BAR_GAP, BAR_H, CUT, ENDCAP, HVI, LI, LICON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY,
-                          RING_W, ROW_GAP, SD, STRAP_PITCH, STRAP_W, STRIP, TAP, TAP_GAP, TAP_W, TRACK_MARGIN, TRACK_W,
-                          VIA1, VIA2, Channel, Shapes, Unit, level, place, ring, row, snap, strip, strap_spans, straps,
-                          wire, write)
+from sky130_units import (HVI, MET1, MET2, MET3, NWELL, RING_W, ROW_GAP, STRAP_PITCH, STRAP_W, STRIP, TRACK_MARGIN,
+                          TRACK_W, VIA1, VIA2, Channel, Shapes, Unit, level, place, ring, row, snap, strap_spans,
+                          straps, wire, write)
 
 # Device sizes in um, as in spice/slodrop_bias.spice
-PIECES, PIECE_L = 27, 18.70      # XRs1-27
+PIECES, PIECE_L = 32, 18.70      # XRs1-32
 MIM_SIDE = 4                     # XCsense XCsloop
-LOOP_W, LOOP_L = 0.5, 16         # XMp1 XMp2 XMpna
-PAIR_W, PAIR_L = 2, 4            # XMn1 XMn2a-p
-NUNIT_W, NUNIT_L = 2, 8          # XMnn XMno1-4
-SINK_W, SINK_L = 1, 16           # XMnb XMnc
+LOOP_W, LOOP_L = 2, 4            # XMp1 XMp2 XMpna XMpnb
+PAIR_W, PAIR_L = 1, 4            # XMn1 XMn2a-d
+NUNIT_W, NUNIT_L = 2, 8          # XMnn XMno1-4 XMnb XMnc
 PUNIT_W, PUNIT_L = 4, 8          # XMpo1-4 XMs
-BOOST_W, BOOST_FINGERS = 3, 4    # XMb2, w=12 l=1
 
 MIRROR_WELL = 2.0                # n-well beyond the ratioed PMOS
 WELL_TO_NDIFF = 1.0
-TAB = 0.6                        # a long gate's contact tab
-WELL_MARGIN = 1.5                # VAON well inside the thick-oxide marker and clear of the ring
 PLATE_SPACE = 1.6                # capm to unrelated metal3, above Magic's 1.34
 RES_INDENT = 0.6                 # keeps the first piece's poly clear of the ring's tap (poly.9, 0.48)
 TRACK_PITCH = 0.9                # wider than the shared 0.6, for less coupling between tracks
 TOP_PLATE_W = 0.6                # metal4 from a capacitor to its strap
-
-
-class LongUnit(Unit):
-    """A single long finger whose gate is contacted by a short tab at its source end.
-
-    The full-length bar of a long gate adds about 5 fF of poly and li at l = 20, which the loop and
-    NBIAS nodes can't afford, so the finger stops at its end cap and only the tab reaches the bar.
-    """
-
-    def __init__(self, kind, w, l, gate_up=False, tied=False):
-        super().__init__(kind, w, l, 1, gate_up, tied=tied)
-        bar = w + BAR_GAP if gate_up else -BAR_GAP - BAR_H
-        ly = bar + 0.08
-        tab = (SD, SD + TAB)
-        kept = []
-        for box in self.shapes.boxes:
-            layer, _, y1, _, y2 = box
-            if layer == POLY:
-                continue
-            if layer in (LICON, NPC, LI) and (y1 <= ly <= y2 or y1 <= ly + CUT <= y2) and (y2 < 0 or y1 > w):
-                continue
-            kept.append(box)
-        self.shapes.boxes = kept
-        add = self.shapes.add
-        add(POLY, SD, -ENDCAP, SD + l, w + ENDCAP)
-        add(POLY, tab[0], min(bar, 0), tab[1], max(bar + BAR_H, w))
-        x = snap(SD + (TAB - CUT) / 2)
-        add(LICON, x, ly, x + CUT, ly + CUT)
-        add(NPC, x - 0.1, ly - 0.1, x + CUT + 0.1, ly + CUT + 0.1)
-        gx = self.pins[-1][1]
-        add(LI, min(x - 0.08, gx - CUT / 2), ly, max(x + CUT + 0.08, gx + CUT / 2), ly + CUT)
-
-
-class EndUnit(LongUnit):
-    """A tied PMOS dummy with a second well tap on its right, for the end of a row of long devices.
-
-    A long unit's drain end lies more than 15 um from its own tap (LU.3), and at the end of a row
-    no neighbour's tap is near it.
-    """
-
-    def __init__(self, w, l):
-        super().__init__("mvpfet", w, l, True, tied=True)
-        x = self.width + TAP_GAP + TAP_W / 2
-        self.shapes.add(TAP, x - TAP_W / 2, 0, x + TAP_W / 2, w)
-        self.shapes.add(NSDM, self.width + 0.125, -0.125, x + TAP_W / 2 + 0.125, w + 0.125)
-        self.pins.append(("B", x, strip(self.shapes, x, 0, w, 0.125, True), 1))
-        self.active = (self.active[0], 0, x + TAP_W / 2, w)
 
 
 def nets(d, g, s, b=None):
@@ -86,26 +34,18 @@ N_DUMMY = nets("VSS", "VSS", "VSS")
 P_DUMMY = nets("VAON", "VAON", "VAON")
 
 
-def pair_rows():
-    """Mn2a-p in two rows of eight around a row holding Mn1, each between dummies.
-
-    Each row of copies is two units of four fingers, which share their drains and take one gate riser
-    each, so pbl and nbl carry little wire. Magic still extracts one device a finger. The outer rows
-    face the middle one with their drains and gates, so pbl and nbl stay in the two channels between
-    the rows, and src leaves outwards.
-    """
-    four = Unit("mvnfet", PAIR_W, PAIR_L, 4, False)
-    single = unit("mvnfet", PAIR_W, PAIR_L)
-    dummy = unit("mvnfet", PAIR_W, PAIR_L, True, tied=True)
+def pair_row():
+    """Mn1 against Mn2a-d, 2 2 1 2 2, with a dummy at each end."""
+    pair = unit("mvnfet", PAIR_W, PAIR_L)
+    dummy = unit("mvnfet", PAIR_W, PAIR_L, tied=True)
     copy = nets("pbl", "nbl", "src", "VSS")
-    copies = [(dummy, N_DUMMY), (four, copy), (four, copy), (dummy, N_DUMMY)]
-    middle = [(dummy, N_DUMMY), (single, nets("nbl", "nbl", "VSS")), (dummy, N_DUMMY)]
-    return row(copies, ROW_GAP, True), row(middle, ROW_GAP, False), row(copies, ROW_GAP, False)
+    return row([(dummy, N_DUMMY), (pair, copy), (pair, copy), (pair, nets("nbl", "nbl", "VSS")), (pair, copy),
+                (pair, copy), (dummy, N_DUMMY)], ROW_GAP, True)
 
 
 def detector_row():
     """Loop detector and the small NMOS of the kick and clamps."""
-    long = LongUnit("mvnfet", 0.42, 20)
+    long = unit("mvnfet", 0.42, 20)
     mid = unit("mvnfet", 0.42, 4)
     short = unit("mvnfet", 0.42, 0.5)
     return row([(long, nets("nla", "nbl", "nlb", "VSS")), (long, nets("nlb", "nbl", "VSS")),
@@ -117,12 +57,12 @@ def detector_row():
 
 def output_row():
     """Output detector, boost, BIAS_OK buffer and the NBIAS clamp."""
-    sink = LongUnit("mvnfet", SINK_W, SINK_L)
+    nunit = unit("mvnfet", NUNIT_W, NUNIT_L)
     mid = unit("mvnfet", 0.42, 4)
     short = unit("mvnfet", 0.42, 0.5)
     wide = unit("mvnfet", 1, 0.5)
-    boost = Unit("mvnfet", BOOST_W, 1, BOOST_FINGERS, True)
-    return row([(sink, nets("na", "NBIAS", "nb", "VSS")), (sink, nets("nb", "NBIAS", "VSS")),
+    boost = unit("mvnfet", 4, 1)
+    return row([(nunit, nets("na", "NBIAS", "nb", "VSS")), (nunit, nets("nb", "NBIAS", "VSS")),
                 (short, nets("sense", "boost", "na", "VSS")), (mid, nets("sense", "PBIAS", "dd", "VSS")),
                 (mid, nets("dd", "dd", "NBIAS", "VSS")), (short, nets("sense", "PD", "VSS")),
                 (wide, nets("PBIAS", "boost", "b1", "VSS")), (boost, nets("b1", "NBIAS", "VSS")),
@@ -140,11 +80,14 @@ def nunit_row():
 
 
 def loop_row():
-    """Loop mirror, Mp2 between Mp1 and the NBIAS copy, between dummies."""
-    loop = LongUnit("mvpfet", LOOP_W, LOOP_L)
-    dummy = LongUnit("mvpfet", LOOP_W, LOOP_L, True, tied=True)
-    return row([(dummy, P_DUMMY), (loop, nets("nbl", "pbl", "VAON")), (loop, nets("pbl", "pbl", "VAON")),
-                (loop, nets("NBIAS", "pbl", "VAON")), (EndUnit(LOOP_W, LOOP_L), P_DUMMY)], ROW_GAP, True)
+    """Loop mirror with its NBIAS copies outside, then the loop detector's source."""
+    loop = unit("mvpfet", LOOP_W, LOOP_L)
+    dummy = unit("mvpfet", LOOP_W, LOOP_L, tied=True)
+    source = unit("mvpfet", 2, 4)
+    copy = nets("NBIAS", "pbl", "VAON")
+    return row([(dummy, P_DUMMY), (loop, copy), (loop, nets("nbl", "pbl", "VAON")),
+                (loop, nets("pbl", "pbl", "VAON")), (loop, copy), (dummy, P_DUMMY),
+                (source, nets("sloop", "pbl", "VAON"))], ROW_GAP, True)
 
 
 def punit_row():
@@ -157,29 +100,25 @@ def punit_row():
 
 
 def kick_row():
-    """Start-up kick, inverters, clamps and the loop detector's source on VAON."""
-    source = unit("mvpfet", 2, 4)
+    """Start-up kick, inverters and clamps on VAON."""
     kick = unit("mvpfet", 0.42, 1)
     kick_loop = unit("mvpfet", 0.42, 4)
-    kick_nbias = LongUnit("mvpfet", 0.42, 20)
+    kick_nbias = unit("mvpfet", 0.42, 20)
     small = unit("mvpfet", 1, 0.5)
     wide = unit("mvpfet", 2, 0.5)
     return row([(kick_nbias, nets("NBIAS", "sloop", "k1", "VAON")), (kick_loop, nets("nbl", "sloop", "k1", "VAON")),
                 (kick, nets("k1", "PD", "VAON")), (small, nets("pdb", "PD", "VAON")),
                 (wide, nets("sloopb", "sloop", "VAON")), (wide, nets("boost", "sense", "VAON")),
                 (small, nets("BIAS_OK", "boost", "VAON")), (small, nets("PBIAS", "pdb", "VAON")),
-                (small, nets("pbl", "pdb", "VAON")), (source, nets("sloop", "pbl", "VAON"))], ROW_GAP, True)
+                (small, nets("pbl", "pdb", "VAON"))], ROW_GAP, True)
 
 
 # The static bias nets sit together between the supplies, the switching nets beyond VAON.
 ORDER = ["VSS", "NBIAS", "nbl", "src", "pbl", "PBIAS", "VAON", "PD", "pdb", "k1", "sloop", "sloopb", "sense", "boost",
          "BIAS_OK", "b1", "na", "nb", "nla", "nlb", "dl", "dd"]
 # The VAON well sits between the loop's NMOS and the output NMOS, so that every net spans adjacent rows.
-STACK = [("pair_low", "n"), ("pair_middle", "n"), ("pair_high", "n"), ("detector", "n"), ("loop", "p"), ("kick", "p"),
-         ("punit", "p"), ("output", "n"), ("nunit", "n")]
-# The pair's rows share the channels between them. Each track order, bottom to top, keeps the risers
-# from the row below clear of those from the row above.
-SHARED = {("pair_low", "pair_middle"): ["pbl", "nbl"], ("pair_middle", "pair_high"): ["VSS", "nbl", "pbl"]}
+STACK = [("pair", "n"), ("detector", "n"), ("loop", "p"), ("kick", "p"), ("punit", "p"), ("output", "n"),
+         ("nunit", "n")]
 LEFT_PORTS = ["PBIAS", "NBIAS", "BIAS_OK"]
 TOP_PORTS = ["VAON", "PD"]
 
@@ -206,24 +145,10 @@ class WideChannel(Channel):
         self.tracks = {net: snap(low + TRACK_MARGIN + n * TRACK_PITCH) for n, net in enumerate(names)}
 
 
-class SharedChannel(WideChannel):
-    """One channel fed by the upward pins of the row below and the downward pins of the row above."""
-
-    def __init__(self, below, above, order):
-        self.below, self.above = below, above
-        super().__init__(below + above, 1, order)
-
-    @property
-    def risers(self):
-        return ([(net, x, y) for one in self.below for net, x, y, d in one.pins() if d == 1] +
-                [(net, x, y) for one in self.above for net, x, y, d in one.pins() if d == -1])
-
-
 def resistor_band(add, left, bottom):
-    """XRs1-27 in one row, folded by metal1 joints, with a dummy piece at each end tied to VSS.
+    """XRs1-32 in one row, folded by metal1 joints, with a dummy piece at each end tied to VSS.
 
-    The chain runs from src on the first piece's upper head to VSS on the last one's free head, which
-    for an odd count is the lower one and drops straight to the ring. Returns the
+    The chain runs from src on the first piece's upper head to VSS on the last one's. Returns the
     risers, the band's right edge and its top.
     """
     below, above = res_extent(PIECE_L)
@@ -236,32 +161,23 @@ def resistor_band(add, left, bottom):
         head = 0 if k % 2 else 1
         a, b = pads[k][head], pads[k + 1][head]
         add(MET1, a[0], a[1], b[2], b[3])
-    pins = [("src", xs[1], pads[1][1][3], 1)]
+    pins = [("src", xs[1], pads[1][1][3], 1), ("VSS", xs[PIECES], pads[PIECES][1][3], 1)]
     for k in (0, PIECES + 1):
         pins.append(("VSS", xs[k], pads[k][1][3], 1))
-    grounded = [0, PIECES + 1]
-    if PIECES % 2:
-        grounded.append(PIECES)
-    else:
-        pins.append(("VSS", xs[PIECES], pads[PIECES][1][3], 1))
-    for k in grounded:
         lower = pads[k][0]
         add(MET1, xs[k] - STRIP / 2, RING_W / 2, xs[k] + STRIP / 2, lower[3])
     return Pins(pins), xs[-1] + RES_W / 2 + 0.29, y + above
 
 
 def draw(path):
-    rows = {"detector": detector_row(), "output": output_row(), "nunit": nunit_row(),
+    rows = {"pair": pair_row(), "detector": detector_row(), "output": output_row(), "nunit": nunit_row(),
             "loop": loop_row(), "punit": punit_row(), "kick": kick_row()}
-    rows["pair_low"], rows["pair_middle"], rows["pair_high"] = pair_rows()
     shapes = Shapes()
     add = shapes.add
     channels = []
 
     everything = [one for placed in rows.values() for one in placed]
-    pmos = [one for name, kind in STACK if kind == "p" for one in rows[name]]
-    half_width = max(max(abs(one.active()[0]), abs(one.active()[2])) + MIRROR_WELL + (WELL_MARGIN if one in pmos else 0)
-                     for one in everything)
+    half_width = max(max(abs(one.active()[0]), abs(one.active()[2])) for one in everything) + MIRROR_WELL
     left = -half_width
 
     def active(name, side):
@@ -271,8 +187,8 @@ def draw(path):
     def place_row(name, low):
         return level(rows[name], low)
 
-    def channel(placed, direction, low, shared=None):
-        one = SharedChannel(*placed, shared) if shared else WideChannel(placed, direction, ORDER)
+    def channel(placed, direction, low):
+        one = WideChannel(placed, direction, ORDER)
         one.place(low)
         channels.append(one)
         return low + one.height
@@ -284,14 +200,9 @@ def draw(path):
 
     # transistor rows, bottom to top, with the NMOS kept clear of the VAON well
     well_low = well_high = None
-    last = last_name = None
+    last = None
     for name, kind in STACK:
-        if (last_name, name) in SHARED:
-            y = channel((rows[last_name], rows[name]), 1, y + 0.3, SHARED[last_name, name])
-        else:
-            if last_name:
-                y = channel(rows[last_name], 1, y)
-            y = channel(rows[name], -1, y + 0.3)
+        y = channel(rows[name], -1, y + 0.3)
         low = y + 0.3
         offset = min(one.active()[1] - one.y for one in rows[name]) - min(one.low - one.y for one in rows[name])
         if kind == "p" and last == "n":
@@ -304,12 +215,13 @@ def draw(path):
         else:
             well_low = active(name, 1) - MIRROR_WELL if well_low is None else well_low
             well_high = active(name, 3) + MIRROR_WELL
-        last, last_name = kind, name
-    y = channel(rows[last_name], 1, y)
+        last = kind
+        y = channel(rows[name], 1, y)
     top_tracks = {net: snap(y + 0.3 + TRACK_MARGIN + n * TRACK_PITCH) for n, net in enumerate(TOP_PORTS)}
     ring_top = max(top_tracks.values()) + TRACK_MARGIN + 1.0
 
     # VAON well over the PMOS rows, the ratioed devices two microns inside it
+    pmos = [one for name, kind in STACK if kind == "p" for one in rows[name]]
     well = (min(one.active()[0] for one in pmos) - MIRROR_WELL, well_low,
             max(one.active()[2] for one in pmos) + MIRROR_WELL, well_high)
     add(NWELL, *well)
