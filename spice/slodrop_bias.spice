@@ -7,27 +7,15 @@ XMpdp pdb PD VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 XMpdn pdb PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * beta multiplier
-XMp1 nbl pbl VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 uA per branch; long and narrow, so its VT error moves the current little
-XMp2 pbl pbl VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMn1 nbl nbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion, keeps the current close to PTAT
-XMn2a pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sixteen of Mn1, K = 16 keeps the loop gain low and the loop fast
-XMn2b pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2c pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2d pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2e pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2f pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2g pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2h pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2i pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2j pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2k pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2l pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2m pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2n pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2o pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2p pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp1 nbl pbl VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA per branch, small gates for a fast loop
+XMp2 pbl pbl VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn1 nbl nbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2a pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four of Mn1, K = 4
+XMn2b pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2c pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2d pbl nbl src VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Every res_high_po piece has its own head (about 0.41k) and end capacitance, so the
-* resistor is listed piece by piece as drawn: 253k in 27 pieces, 0.49 uA per branch at tt.
+* resistor is listed piece by piece as drawn: 299k in 32 pieces, 0.25 uA per branch at tt.
 XRs1 src rs1 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
 XRs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
 XRs3 rs2 rs3 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
@@ -54,10 +42,16 @@ XRs23 rs22 rs23 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
 XRs24 rs23 rs24 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
 XRs25 rs24 rs25 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
 XRs26 rs25 rs26 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
-XRs27 rs26 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs27 rs26 rs27 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs28 rs27 rs28 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs29 rs28 rs29 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs30 rs29 rs30 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs31 rs30 rs31 VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
+XRs32 rs31 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=18.70
 
 * NBIAS branch
-XMpna NBIAS pbl VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the loop, 0.5 uA
+XMpna NBIAS pbl VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the loop, 0.5 uA
+XMpnb NBIAS pbl VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMnn NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the NBIAS unit
 
 * PBIAS branch
@@ -73,7 +67,7 @@ XMpo4 PBIAS PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16
 * loop detector
 * Each detector latches once it trips: its pull-down is switched off, so no static current flows.
 * The diode pair pulls it low again whenever the loop has died (gate to NBIAS near VAON).
-XMpl sloop pbl VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ far stronger than the pull-down, wide enough for the drawn sloop wiring (28 fF)
+XMpl sloop pbl VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 24 times the pull-down, wide enough for the drawn sloop wiring (28 fF)
 XMnla sloop sloopb nla VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMnlb nla nbl nlb VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMnlc nlb nbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -84,10 +78,10 @@ XMsli_p sloopb sloop VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as
 XMsli_n sloopb sloop VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output detector
-XMs sense PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one PBIAS unit against an eighth of an NBIAS unit, so the boost ends before PBIAS overshoots
+XMs sense PBIAS VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one PBIAS unit against half an NBIAS unit
 XMna sense boost na VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMnb na NBIAS nb VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of an NBIAS unit
-XMnc nb NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnb na NBIAS nb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnc nb NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd1 sense PBIAS dd VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two thresholds, off at every running corner
 XMd2 dd dd NBIAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMspd sense PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -102,7 +96,7 @@ XMk1 k1 PD VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=
 XMk2 nbl sloop k1 VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a few uA into the loop
 XMk3 NBIAS sloop k1 VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA, keeps NBIAS from lagging the loop
 XMb1 PBIAS boost b1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb2 b1 NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 30 uA, slews PBIAS within 0.1 us
+XMb2 b1 NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 10 uA, slews PBIAS in 0.15 us
 
 * bias_ok buffer
 XMi1p boost sense VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold high, a floating sense reads low
