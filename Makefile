@@ -236,7 +236,7 @@ BIAS_FIGURES := loop_ua,nbias_unit_ua,pbias_unit_ua,feeds_ua,stacks_ua,stage2_ua
 BIAS_GROUPS := k_pair loop_mirror nbias_branch pbias_branch copies loop_resistor all_groups
 BIAS_GROUP_k_pair := slodrop_bias:XMn1 slodrop_bias:XMn2?
 BIAS_GROUP_loop_mirror := slodrop_bias:XMp1 slodrop_bias:XMp2
-BIAS_GROUP_nbias_branch := slodrop_bias:XMpna slodrop_bias:XMnn
+BIAS_GROUP_nbias_branch := slodrop_bias:XMpna slodrop_bias:XMpnb slodrop_bias:XMnn
 BIAS_GROUP_pbias_branch := slodrop_bias:XMno? slodrop_bias:XMpo?
 BIAS_GROUP_copies := slodrop_comparator:XF[AB]? slodrop_stage2:XHY* slodrop_stage2:XDP slodrop_stage2:XKF \
 	slodrop_output:XRU?
@@ -256,7 +256,7 @@ bias-spread: sequencer layout
 	echo "signoff sim exit status $$status"; exit $$status
 
 # Needs make bias-spread first. The first sample must give signoff's figures
-# exactly when rerun untouched, and again with the K = 16 pair's mult written
+# exactly when rerun untouched, and again with the K = 4 pair's mult written
 # out as 1, which shows that a patched line keeps every draw in its place.
 bias-groups:
 	rm -rf $(BIAS_SPREAD_OUT)/groups
