@@ -92,13 +92,14 @@ mismatch: sequencer layout
 YIELD_CONFIG := sweeps/yield.toml
 YIELD_SAMPLES ?= 30
 YIELD_JOBS ?= 4
+YIELD_BENCHES ?= delay startup wakeup
 YIELD_OUT := build/yield
 
 .PHONY: yield
 
 yield: sequencer layout
 	rm -rf $(YIELD_OUT)
-	$(SIGNOFF) sim $(YIELD_CONFIG) delay startup wakeup --samples $(YIELD_SAMPLES) --corner ss_cold \
+	$(SIGNOFF) sim $(YIELD_CONFIG) $(YIELD_BENCHES) --samples $(YIELD_SAMPLES) --corner ss_cold \
 		-j $(YIELD_JOBS) --out $(YIELD_OUT)
 
 # each block's shortest bench at the crossings of process, supply and passives

@@ -1133,6 +1133,73 @@ order, and a sigma from eight samples is itself uncertain by about a
 quarter. The rows that follow the current (delay and start-up at ss_cold, the
 hysteresis at ff_hot) were not rerun here.
 
+A bias loop with a long mirror
+-----------------------------
+
+The spread table above points at the loop's PMOS mirror. We tried loops that
+cut it, first on the bias alone and then in the detector. The bias-alone
+testbench is a private deck (``build/me/mc.py``): the bias schematic with
+1.5 pF on PBIAS, three PBIAS units into 2.5 V as a battery feed, and 30
+fixed-seed samples at ss_cold (60 where marked). Its present-bias figure,
+14.4 % of sigma on a feed unit's current, agrees with the chain's 14.2 %,
+and its start-up runs give the present bias 1.10 us at ss_cold.
+
+The mirror's channel length sets the spread, its area does not. With the
+loop at 0.5 uA a branch, a w=4 l=8 K = 4 pair, one NBIAS copy, and the
+mirror devices and the NBIAS copy changed together:
+
+=================== =========== ============================
+Loop mirror         Spread      Start-up at ss_cold, PD edge
+=================== =========== ============================
+w=2 l=4             13.6 %      1.15 us
+w=1 l=4             13.5 %      1.17 us
+w=0.5 l=8           7.4 %       1.28 us
+w=1 l=8             7.6 %       1.25 us
+w=1 l=12            5.9 %       1.33 us
+w=1 l=16            5.3 %       1.55 us
+w=0.5 l=16          5.2 %       1.38 us
+=================== =========== ============================
+
+The start-up column comes from copies of the ss_cold start-up run with the
+bias schematic swapped in and 30 to 35 fF of estimated wiring on each loop
+node (``build/me/biasdev.py``, ``build/me/dev_*``). A long mirror is slow:
+its gm is small and the loop's slowest pole is ``pbl``, so every run settles
+in a long tail after the kick's overshoot.
+
+The best loop kept the w=0.5 l=16 mirror and made the loop fast again with a
+K = 16 pair of w=2 l=4 devices at 0.5 uA a branch, which lowers the loop gain,
+with one NBIAS copy, a 253 kOhm resistor, a boost three times stronger that
+ends at an eighth of an NBIAS unit instead of a half. On the schematic with
+estimated wiring it gave 4.0 % of spread (60 samples), 47.9 uW at tt, and over
+30 samples at ss_cold delays of 78.3 to 89.7 ns and start-ups of 0.73 to
+0.94 us (``signoff sim`` with the bias schematic, ``build/me/pw_tt``,
+``build/me/yield_ss``). It was drawn (commits 1b5f8b1 to 5e999c4, 98.7 by
+120.0 um) and not kept, for two reasons:
+
+* The drawn loop nodes carry more than the estimate, 36 fF on ``pbl`` (9 fF
+  of it to ``nbl``) and 55 fF on ``nbl``, and the start-up grew to 1.14 us at
+  tt and 1.10 us at ff_hot, under 0.1 us from the 1.2 us limit
+  (``build/me/st_new``).
+* At ss_cold the start-up bench's second window, VAON off for 2 us and then
+  a 10 us ramp, found no VDIV hold. With VAON off at -40 C the loop nodes keep
+  about 0.8 V, the loop restarts from that charge at about 1.3 V of VAON, and
+  both detectors read a running loop, so BIAS_OK follows VAON up and never
+  falls, and the divider's timer never restarts. The schematic passes that
+  window at the nominal point, but its 30 samples gave up to 6.6 mV of
+  battery difference at the hold's end against the 2 mV row.
+
+The present bias survives the same window only because its dead-loop
+detector pulls ``sense`` low at about 2.1 V of VAON, which restarts the
+sequence (``build/me/dev_old_ss_slow``). Neither design asks whether VAON can
+carry the bias. A bias with this loop needs BIAS_OK qualified by a supply
+level, a power-on reset of its two detectors, before it can replace the
+present one. Two start-ups that did not need the detectors also failed: a
+capacitive kick sized to the loop's capacitance (MIM from ``pdb`` to
+``nbl`` and from PD to ``pbl``) settled in 0.53 us at ss_cold but 1.49 and
+1.98 us at tt and ff_hot, where it left the loop below its operating point;
+and the loop's own diodes as the PBIAS reference (4.1 % of spread, no mirror
+stage) took 1.94 us, since PBIAS's 1.7 pF hangs on the loop.
+
 Model threshold on its own bench
 --------------------------------
 
