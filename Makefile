@@ -121,12 +121,19 @@ divider-step: sequencer layout
 GRADIENT_OUT := build/gradient
 GRADIENT_SHIFTS := slodrop_stage2:GATE_NB=0.114 slodrop_stage2:GATE_PA=-0.39 slodrop_stage2:PBIAS=-1.18
 
+# The same gradient along the comparator's battery stack row. The extracted
+# devices share their gates in pairs, so each is picked by its source net:
+# MD1 at x = -16.1 um, M3 at -5.1, MD2 at 5.8 and M4 at 16.8.
+GRADIENT_STACK_SHIFTS := slodrop_comparator:battery_a@follow_a=-0.161 slodrop_comparator:battery_a@top_a=-0.051 \
+	slodrop_comparator:battery_b@follow_b=0.058 slodrop_comparator:battery_b@top_b=0.168
+
 .PHONY: gradient
 
 gradient: sequencer layout
 	rm -rf $(GRADIENT_OUT)
 	$(SIGNOFF) sim $(CONFIG) threshold --corner tt --samples 0 --out $(GRADIENT_OUT)
 	$(PYTHON) scripts/gradient_shift.py $(GRADIENT_OUT)/spec/threshold/tt $(GRADIENT_OUT)/shifted $(GRADIENT_SHIFTS)
+	$(PYTHON) scripts/gradient_shift.py $(GRADIENT_OUT)/spec/threshold/tt $(GRADIENT_OUT)/stack $(GRADIENT_STACK_SHIFTS)
 
 # the delay at ss_cold with every drawn well's junction at its zero-bias value
 JUNCTIONS_OUT := build/junctions

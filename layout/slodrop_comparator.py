@@ -13,12 +13,15 @@ INPUT_W, INPUT_L = 60, 0.84           # M1 M2 MB1 MB2
 INPUT_UNITS, INPUT_FINGERS = 2, 4     # units per device, fingers per unit
 STACK_W, STACK_L = 30, 1.6            # M3 M4 MD1 MD2
 STACK_UNITS, STACK_FINGERS = 1, 4
+# M3 and MD2 shift the trip one way and MD1 and M4 the other, so the two pairs share a centroid
+STACK_ORDER = ["MD1", "M3", "MD2", "M4"]
 FOLLOWER_CASCODE_W, FOLLOWER_CASCODE_L, FOLLOWER_CASCODE_FINGERS = 4, 1, 2   # XKA XKB
-DRAIN_CASCODE_W, DRAIN_CASCODE_L, DRAIN_CASCODE_FINGERS = 4, 1, 2            # XCA XCB
+DRAIN_CASCODE_W, DRAIN_CASCODE_L, DRAIN_CASCODE_FINGERS = 4, 0.5, 2          # XCA XCB
 FEED_W, FEED_L, FEED_FINGERS = 4, 8, 1                   # XFA1-3 XFB1-3, one unit each
 FEED_ORDER = "ABBAAB"
 LOAD_W, LOAD_L, LOAD_FINGERS = 20, 1, 4                  # XLA XLB
-DIODE_W, DIODE_L = 1.5, 6                                # XNA XNB XFN
+DIODE_W, DIODE_L = 2.5, 6                                # XNA XFN
+PULL_DIODE_W = 1.75                                      # XNB, at DIODE_L
 FOLD_W, FOLD_L = 0.5, 6                                  # XPA
 MIRROR_WELL = 2.0        # n-well beyond XPA and the battery feeds, which the second stage's copies match
 CLAMP_W, CLAMP_L = 1, 0.5                                # XSA XSB XSC XSD
@@ -47,9 +50,10 @@ def nmos_row():
     """
     clamp = unit("mvnfet", CLAMP_W, CLAMP_L, 1, gate_up=False)
     diode = unit("mvnfet", DIODE_W, DIODE_L, 1, gate_up=False)
+    pull_diode = unit("mvnfet", PULL_DIODE_W, DIODE_L, 1, gate_up=False)
     return row([(clamp, nets("follow_a", "PD", "VSS")), (clamp, nets("battery_a", "PD", "VSS")),
                 (diode, nets("GATE_PA", "diode_a", "VSS")), (diode, nets("diode_a", "diode_a", "VSS")),
-                (diode, nets("GATE_NB", "GATE_NB", "VSS")),
+                (pull_diode, nets("GATE_NB", "GATE_NB", "VSS")),
                 (clamp, nets("battery_b", "PD", "VSS")), (clamp, nets("follow_b", "PD", "VSS"))], ROW_GAP, True)
 
 
@@ -88,7 +92,7 @@ def quad_rows():
 
 def stack_row():
     stack = unit("mvnfet", STACK_W, STACK_L, STACK_FINGERS, STACK_UNITS, gate_up=False)
-    return row([(stack, STACK[name]) for name in ("MD1", "M3", "M4", "MD2")] * STACK_UNITS,
+    return row([(stack, STACK[name]) for name in STACK_ORDER] * STACK_UNITS,
                2 * HOLE_MARGIN + HOLE_SPACE, True)
 
 

@@ -6,7 +6,7 @@ from sky130_units import (HVI, MET1, MV_WELL, MV_WELL_SPACE, NWELL, RING_W, ROW_
 
 # Device sizes in um, as in spice/slodrop_stage2.spice
 PUSH_W, PUSH_L = 0.5, 6          # XPU1 XPU2, copies of the comparator's XPA
-PULL_W, PULL_L = 1.5, 6          # XPD1 XPD2, copies of the comparator's XNB
+PULL_W, PULL_L = 1.75, 6         # XPD1 XPD2, copies of the comparator's XNB
 UNIT_W, UNIT_L = 4, 8            # XHY1-10 XKF, PBIAS units
 KEEPER_W, KEEPER_L = 0.5, 8      # XKP
 LOAD_W, LOAD_L = 0.42, 4         # XDP

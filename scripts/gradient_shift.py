@@ -1,4 +1,8 @@
-"""Threshold with mirror copies offset by a gradient: python3 scripts/gradient_shift.py RUN_DIR OUT_DIR CELL:GATE=MV ..."""
+"""Threshold with devices offset by a gradient: python3 scripts/gradient_shift.py RUN_DIR OUT_DIR CELL:GATE[@NET]=MV ...
+
+CELL:GATE@NET moves only the devices on GATE with NET at a drain or source, which tells apart the
+fingers of an extracted cell whose devices share a gate.
+"""
 import sys
 
 from deck_patch import copy_run, figure, simulate, subcircuits
@@ -6,18 +10,18 @@ from deck_patch import copy_run, figure, simulate, subcircuits
 FIGURES = ["vth_fall_mv", "vth_rise_mv", "hyst_mv"]
 
 
-def shifted(lines, gate, millivolts, tag):
+def shifted(lines, gate, millivolts, tag, via=None):
     """Every device of the cell on this gate moves to a node offset by a source, which acts as a VT shift."""
     node = f"{gate}_{tag}"
     count = 0
     for number, line in enumerate(lines):
         fields = line.split()
-        if line.startswith("X") and len(fields) > 4 and fields[2] == gate:
+        if line.startswith("X") and len(fields) > 4 and fields[2] == gate and via in (None, fields[1], fields[3]):
             fields[2] = node
             lines[number] = " ".join(fields)
             count += 1
     if count == 0:
-        sys.exit(f"no device on {gate}")
+        sys.exit(f"no device on {gate}" + (f" with {via}" if via else ""))
     lines.append(f"V{node} {node} {gate} dc {millivolts * 1e-3:.6g}")
     return count
 
@@ -32,10 +36,11 @@ def main(run, out, shifts):
     for number, shift in enumerate(shifts):
         where, millivolts = shift.split("=")
         cell, gate = where.split(":")
+        gate, _, via = gate.partition("@")
         if cell not in blocks:
             sys.exit(f"{cell} is not in {out}/cells.spice")
-        count = shifted(blocks[cell], gate, float(millivolts), f"gradient{number}")
-        print(f"{cell} {gate}: {count} devices moved by {float(millivolts):+.2f} mV")
+        count = shifted(blocks[cell], gate, float(millivolts), f"gradient{number}", via or None)
+        print(f"{cell} {where.split(':')[1]}: {count} devices moved by {float(millivolts):+.2f} mV")
 
     patched, cell = [], None
     for line in netlist.splitlines():

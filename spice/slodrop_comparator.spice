@@ -33,13 +33,17 @@ XLA top_a top_a VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd
 XLB top_b top_b VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the stack A load
 
 * bottom cascodes in own n-wells, then NMOS diodes
-XCA diode_a VSS drain_a drain_a sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate at VSS, wide so its VSG leaves M1 at least 0.15 V
-XCB GATE_NB VSS drain_b drain_b sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the stack A cascode
-XNA diode_a diode_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 9 um2, long for overdrive: offset and gate lag both in budget
-XNB GATE_NB GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the stack A diode
+* The cascodes sit in triode over the diodes, so M1's and M2's VSD is the
+* input's VSG less a diode's VGS. At 125 C that left M2 under 4 UT at the
+* rising trip and the hysteresis followed the bias current. The diodes are
+* wider for a lower VGS at the same L, and the cascodes short for a small drop.
+XCA diode_a VSS drain_a drain_a sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gate at VSS, two fingers on a shared drain
+XCB GATE_NB VSS drain_b drain_b sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches the stack A cascode
+XNA diode_a diode_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=6 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ L sets the offset share; wide, since GATE_PA's lag is not the delay's
+XNB GATE_NB GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.75 l=6 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ GATE_NB's lag sets the delay, so less wide than XNA
 
 * stack A current folded up to the GATE_PA diode
-XFN GATE_PA diode_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the stack A diode
+XFN GATE_PA diode_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=6 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the stack A diode
 XPA GATE_PA GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow for a fast GATE_PA, its current mismatch barely grows
 
 * power-down clamps on the battery nodes

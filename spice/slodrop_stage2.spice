@@ -3,12 +3,14 @@
 .subckt slodrop_stage2 VAON VSS PD GATE_PA GATE_NB PBIAS VLOW DET
 
 * push, twice the GATE_PA load
-XPU1 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit of the GATE_PA load
-XPU2 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit of the GATE_PA load
+* Each pair is drawn as two fingers on one OUT2 drain, so each finger carries
+* half of that drain's area and perimeter.
+XPU1 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=6 ad=0.0725 as=0.145 pd=0.79 ps=1.58 $ unit of the GATE_PA load
+XPU2 OUT2 GATE_PA VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=6 ad=0.0725 as=0.145 pd=0.79 ps=1.58 $ unit of the GATE_PA load
 
 * pull, twice the GATE_NB load
-XPD1 OUT2 GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of the GATE_NB load
-XPD2 OUT2 GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of the GATE_NB load
+XPD1 OUT2 GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.75 l=6 ad=0.25375 as=0.5075 pd=2.04 ps=4.08 $ unit of the GATE_NB load
+XPD2 OUT2 GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.75 l=6 ad=0.25375 as=0.5075 pd=2.04 ps=4.08 $ unit of the GATE_NB load
 
 * hysteresis current while VLOW is high
 * The current is steered to VSS while off, not stopped. Stopped, the units

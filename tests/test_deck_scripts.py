@@ -79,6 +79,17 @@ def test_shift_moves_gates_only():
     assert lines[-1] == "VIN_gradient0 IN_gradient0 IN dc -0.00039"
 
 
+def test_shift_picks_devices_by_drain_or_source():
+    lines = deck_patch.subcircuits((CASES / "cells.spice").read_text())["block"]
+    lines.append("X2 VSS IN OTHER VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5")
+    count = gradient_shift.shifted(lines, "IN", 0.5, "gradient0", "OTHER")
+    assert count == 1
+    assert lines[0].split()[2] == "IN"
+    assert lines[3].split()[2] == "IN_gradient0"
+    with pytest.raises(SystemExit):
+        gradient_shift.shifted(lines, "IN", 0.5, "gradient1", "NOWHERE")
+
+
 def test_shift_of_an_absent_gate_fails():
     lines = deck_patch.subcircuits((CASES / "cells.spice").read_text())["block"]
     with pytest.raises(SystemExit):
