@@ -557,9 +557,8 @@ them, the hysteresis rose from 45.45 to 52.13 and 60.24 mV, and +5 mV lowered
 it to 43.62 mV, while the falling threshold moved by at most 3.4 mV
 (``scripts/gradient_shift.py`` on the ff_hot threshold run,
 ``build/lead/pbias_m15``, ``pbias_m30``, ``pbias_p5``). At tt and ss_cold the
-hysteresis spread is under 3 mV. We take the cause to be the input pair's
-headroom at the rising trip, where VCORE is near 1.70 V at ff_hot and R4 left
-M2 only 0.03 V of VSD at 1.89 V, but no run here has checked that.
+hysteresis spread is under 3 mV. The section on the hysteresis at 125 C
+below traces the slope to M1's and M2's headroom and mends it there.
 
 Within the bias, taking out the mismatch of the K = 4 pair alone gives
 65.1 mV in sample 44, of the loop's PMOS mirror alone 62.7 mV, of the NBIAS
@@ -596,9 +595,9 @@ present bias schematic puts 9 of the 30 samples above 50 mV, up to 68.8 mV.
 None meets both, so none was kept, and the tail stays open in
 ``signoff/pending`` with its best figure, 26 of 100 samples above 50 mV on the
 drawn chain. The loop mirror's share needs the larger PMOS, and their gates
-cost the start-up row more than a stronger kick wins back. The levers left are
-a start-up path built for a larger loop, and the input pair's headroom at the
-rising trip at ff_hot.
+cost the start-up row more than a stronger kick wins back. The input pair's
+headroom at ff_hot turned out to be the other lever (see the section on the
+hysteresis at 125 C).
 
 Crossings
 ---------
@@ -1058,3 +1057,488 @@ faults. Every configuration ended SIGNOFF PASS. The hysteresis-phase and
 trim-order faults now patch the second stage's and the divider's layout
 scripts, since the detector simulates those blocks' extractions and a
 schematic patch would no longer reach the simulation.
+
+Hysteresis at 125 C and the input pair's headroom
+-------------------------------------------------
+
+The hysteresis is the input step that shifts the stack currents by the
+hysteresis current. While M1 and M2 are below threshold and saturated, that
+step scales with n UT and the ratio of the hysteresis current to the stack
+current, and both currents come from PBIAS. At ff_hot it followed the absolute
+bias current instead: 45.45 mV nominally against 35.28 mV at ``ff_rc_high``,
+which has only a lower bias current, and +6.68 mV for every PBIAS copy's gate
+moved by -15 mV. Two causes fitted. Either M2 loses its headroom, because XCB
+sits in triode over XNB, so M2's VSD is VREF plus VSG(M2) less GATE_NB, and
+GATE_NB grows with the square root of the current at W/L 0.25 while VSG(M2)
+falls at 125 C. Or the stacks leave weak inversion as the current grows.
+
+The table gives each device's VSD or VDS at both trips against the least it
+needs to stay saturated, in mV. That is 4 UT (137 mV at 125 C, 103 mV at
+27 C) for a device below threshold, and the device's own VDSAT above it. It
+was read on the drawn chain with the comparator extracted, so the figures
+belong to exactly the hysteresis that signoff reports (45.45 mV at ff_hot,
+78.43 mV in sample 44 of ``make mismatch`` at ff_hot, 28.35 mV at tt). The
+comparator's devices were found in the extraction by their nets and their
+fingers summed, and each operating point was read on the bench's slow ramp
+0.5 mV before the trip, with VLOW, and the hysteresis current, in the state
+it has there. The decks are copies of the threshold runs with added saves
+(``build/op/ff_hot_nom``, ``ff_hot_s44`` and ``tt_nom``), read by a scratch
+script that is not committed. Stack A's current is M1's, stack B's is M2's,
+and the hysteresis current is the one that XHS passes into ``out2``.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Device
+     - ff_hot, falling
+     - ff_hot, rising
+     - sample 44, falling
+     - sample 44, rising
+     - tt, falling
+     - tt, rising
+   * - M1
+     - 98 / 137
+     - 138 / 137
+     - 56 / 137
+     - 105 / 137
+     - 306 / 104
+     - 328 / 104
+   * - M2
+     - 86 / 137
+     - 67 / 137
+     - 50 / 137
+     - 37 / 137
+     - 303 / 104
+     - 290 / 104
+   * - MB1
+     - 421 / 137
+     - 421 / 137
+     - 408 / 137
+     - 408 / 137
+     - 433 / 104
+     - 433 / 104
+   * - MB2
+     - 424 / 137
+     - 441 / 137
+     - 404 / 137
+     - 433 / 137
+     - 434 / 104
+     - 445 / 104
+   * - XCA
+     - 40 / 450
+     - 38 / 426
+     - 42 / 496
+     - 40 / 467
+     - 43 / 229
+     - 43 / 215
+   * - XCB
+     - 41 / 459
+     - 42 / 480
+     - 45 / 494
+     - 47 / 518
+     - 43 / 232
+     - 44 / 246
+   * - XKA
+     - 913 / 192
+     - 913 / 192
+     - 942 / 218
+     - 942 / 218
+     - 1075 / 131
+     - 1075 / 131
+   * - XKB
+     - 913 / 192
+     - 913 / 192
+     - 949 / 208
+     - 949 / 208
+     - 1075 / 131
+     - 1075 / 131
+   * - M3
+     - 1322 / 137
+     - 1322 / 137
+     - 1295 / 137
+     - 1295 / 137
+     - 789 / 104
+     - 789 / 104
+   * - M4
+     - 1319 / 137
+     - 1302 / 137
+     - 1285 / 137
+     - 1256 / 137
+     - 788 / 104
+     - 777 / 104
+   * - MD1
+     - 620 / 137
+     - 620 / 137
+     - 635 / 137
+     - 635 / 137
+     - 758 / 104
+     - 758 / 104
+   * - MD2
+     - 620 / 137
+     - 620 / 137
+     - 640 / 137
+     - 640 / 137
+     - 758 / 104
+     - 758 / 104
+   * - XNA
+     - 1201 / 430
+     - 1170 / 409
+     - 1260 / 468
+     - 1221 / 441
+     - 1160 / 284
+     - 1142 / 272
+   * - XNB
+     - 1213 / 439
+     - 1240 / 458
+     - 1269 / 478
+     - 1302 / 501
+     - 1163 / 286
+     - 1181 / 299
+   * - XPA
+     - 2293 / 1261
+     - 2206 / 1195
+     - 2449 / 1387
+     - 2341 / 1303
+     - 2020 / 887
+     - 1969 / 846
+   * - XLA
+     - 804 / 102
+     - 796 / 99
+     - 812 / 105
+     - 804 / 101
+     - 1002 / 72
+     - 997 / 70
+   * - XLB
+     - 806 / 103
+     - 813 / 106
+     - 816 / 111
+     - 823 / 114
+     - 1003 / 72
+     - 1008 / 74
+   * - GATE_NB
+     - 1213
+     - 1240
+     - 1269
+     - 1301
+     - 1163
+     - 1181
+   * - GATE_PA
+     - 1172
+     - 1259
+     - 1016
+     - 1124
+     - 1280
+     - 1331
+   * - Stack A (uA)
+     - 2.27
+     - 2.04
+     - 2.69
+     - 2.38
+     - 1.49
+     - 1.36
+   * - Stack B (uA)
+     - 2.36
+     - 2.58
+     - 2.82
+     - 3.10
+     - 1.51
+     - 1.66
+   * - Hysteresis (uA)
+     - 0.00
+     - 0.85
+     - 0.00
+     - 1.12
+     - 0.00
+     - 0.55
+
+The table confirms the first cause. At tt M1 and M2 keep about 300 mV, three
+times what they need. At ff_hot both fall under 4 UT at the falling trip (98
+and 86 mV), and M2 has 67 mV at the rising trip, where stack B carries the
+larger current. In sample 44, whose bias currents run about 30 % high, M2 is
+down to 37 mV. XCA and XCB are in triode at every corner with about 40 mV
+across them, so M1's and M2's drains sit just above the diodes' VGS, and XNA
+and XNB run 0.55 to 0.65 V above threshold at ff_hot. A device in triode below
+threshold loses current as its drain rises, and stack B's drain rises with
+stack B's current, which takes gain from the pair as the current grows.
+
+The table refutes the second cause. M3, M4, MD1 and MD2 sit 13 to 49 mV below
+threshold with gm UT / Id between 0.47 and 0.48 in all six columns, the same
+inversion at tt as in sample 44 at ff_hot. Every other device keeps at least
+267 mV beyond its need (MB2 at the falling trip of sample 44).
+
+A direct check agrees. With an ideal 200 mV source in series with each input
+drain, which gives M1 and M2 that much more VSD and changes nothing else, the
+nominal ff_hot hysteresis fell from 45.45 to 36.05 mV, and the -15 mV PBIAS
+shift moved it by +0.65 mV instead of +6.68 mV (an edited copy of the ff_hot
+threshold run, ``build/exp/ideal200``, shifted in ``build/pb/ideal200_m15``).
+
+The floor under M1's and M2's drains is the NMOS diode's VGS, since a PMOS
+cascode can only add to it. Its overdrive falls with a wider diode at the same
+L, which keeps the NMOS mirrors' share of the offset, because that share goes
+as 1/L. The diode's gate lag grows with its width, though. The variants below
+are edits of the extracted netlists of the ff_hot threshold run and the
+ss_cold delay run (``build/exp``, ``build/pb``), with each mirror's copies
+sized with its diode. They show that only GATE_NB's lag sets the delay:
+widening XNA and XFN to w=2 left the ss_cold delay at 84.0 ns, while XNB and
+XPD at w=2 cost 5 ns. Widening one side alone leaves the slope on the other
+trip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Delay at ss_cold
+     - Hysteresis at ff_hot
+     - Moved by -15 mV on PBIAS
+   * - as drawn (XNA, XFN, XNB, XPD w=1.5 l=6; XCA, XCB l=1)
+     - 84.1 ns
+     - 45.45 mV
+     - +6.68 mV
+   * - XCA and XCB shorted
+     - 84.5 ns
+     - 39.09 mV
+     -
+   * - every diode and copy at w=1.75
+     - 86.4 ns
+     - 38.31 mV
+     - +2.71 mV
+   * - every diode and copy at w=2
+     - 89.1 ns
+     - 36.44 mV
+     - +1.08 mV
+   * - every diode and copy at w=2.5
+     - 95.0 ns
+     - 35.29 mV
+     - +0.52 mV
+   * - XNB and XPD at w=2 alone
+     - 89.2 ns
+     - 39.01 mV
+     - +3.59 mV
+   * - XNA and XFN at w=2.5, XNB and XPD at w=2 l=5
+     - 84.8 ns
+     - 35.43 mV
+     - +0.52 mV
+   * - XNA and XFN at w=2.5, XNB and XPD at w=1.75
+     - 87.0 ns
+     - 37.54 mV
+     - +2.17 mV
+   * - the same with XCA and XCB at l=0.5 (kept)
+     - 87.5 ns
+     - 36.42 mV
+     - +1.14 mV
+
+The l=5 variant costs almost no delay, but its shorter mirrors raised the
+threshold sigma at tt from 7.68 to 8.11 mV over CI's 30 seeds (the same
+edit on a mismatch deck, ``build/seeds/tt_c2`` against ``tt_base``), over the
+specification's 8 mV. The design keeps L=6 and takes the last row: XNA and
+XFN at w=2.5, XNB and the second stage's XPD1 and XPD2 at w=1.75, and XCA and
+XCB at l=0.5, which halves their drop in triode. They still hold every thin
+device within the stress row (1.495 V at ss_cold, below).
+
+
+Redrawn and extracted, the chain gives M1 and M2 the following VSD at the
+trips, in mV, read as above (``build/op/after_ff_hot_nom``,
+``after_ff_hot_s44`` and ``after_tt_nom``). XCA and XCB now drop about 20 mV.
+At ff_hot M2 still sits 11 mV under 4 UT at the rising trip, 60 mV better than
+before. Sample 44 keeps its bias draws, since the bias comes before the
+comparator in the netlist (PBIAS sits 1200 mV under VAON in both runs), but
+the comparator's and second stage's draws changed with the drawing, so its
+stack currents differ.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Case
+     - M1, falling
+     - M1, rising
+     - M2, falling
+     - M2, rising
+     - GATE_NB, rising
+     - Hysteresis
+   * - ff_hot, before
+     - 98
+     - 138
+     - 86
+     - 67
+     - 1240
+     - 45.45 mV
+   * - ff_hot, after
+     - 247
+     - 276
+     - 147
+     - 127
+     - 1199
+     - 36.45 mV
+   * - sample 44, before
+     - 56
+     - 105
+     - 50
+     - 37
+     - 1301
+     - 78.43 mV
+   * - sample 44, after
+     - 196
+     - 235
+     - 83
+     - 66
+     - 1283
+     - 44.79 mV
+   * - tt, before
+     - 306
+     - 328
+     - 303
+     - 290
+     - 1181
+     - 28.35 mV
+   * - tt, after
+     - 418
+     - 436
+     - 358
+     - 347
+     - 1148
+     - 28.22 mV
+
+The hysteresis now barely follows the bias current at ff_hot. The PBIAS shifts
+were rerun with ``scripts/gradient_shift.py`` on the ff_hot threshold run of
+the redrawn chain (``build/after_nom``, shifted in ``build/pb/after_m15``,
+``after_m30`` and ``after_p5``), and ``ff_rc_high`` with ``signoff sim
+sweeps/crossings.toml threshold --corner ff_rc_high`` (``build/after_rc_high``).
+The figures before are those of the section on mismatch above, the -15 mV one
+repeated here (``build/pb/base_m15``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Hysteresis before
+     - Hysteresis after
+   * - ff_hot
+     - 45.45 mV
+     - 36.45 mV
+   * - PBIAS copies' gates -15 mV
+     - 52.13 mV (+6.68)
+     - 37.62 mV (+1.17)
+   * - PBIAS copies' gates -30 mV
+     - 60.24 mV (+14.79)
+     - 39.43 mV (+2.98)
+   * - PBIAS copies' gates +5 mV
+     - 43.62 mV (-1.83)
+     - 36.13 mV (-0.32)
+   * - ``ff_rc_high``
+     - 35.28 mV
+     - 34.23 mV
+
+Every row that the change could touch is still met on the redrawn chain
+(``signoff sim signoff/slodrop.toml threshold delay``, ``build/after_nom``;
+``stress power``, ``build/after_stress``). The delay pays 3.4 ns at ss_cold
+for GATE_NB's wider load and gains 5.8 ns at ff_hot, and the hysteresis at
+ss_cold is 0.1 mV lower than before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``delay_ns`` (at most 100), before
+     - 75.7
+     - 84.1
+     - 74.5
+   * - ``delay_ns``, after
+     - 77.25
+     - 87.51
+     - 68.67
+   * - ``vth_fall_mv`` (1600 to 1640)
+     - 1623.3
+     - 1622.0
+     - 1629.1
+   * - ``hyst_mv`` (20 to 50)
+     - 28.22
+     - 23.40
+     - 36.45
+   * - ``thin_max_v`` (at most 1.95)
+     - 1.395
+     - 1.495
+     - 1.270
+   * - ``power_uw`` (at most 50 at tt)
+     - 47.24
+     -
+     -
+
+Thirty fixed-seed mismatch samples of the threshold bench at each corner
+(``signoff sim sweeps/mismatch.toml threshold --samples 30 --corner
+tt,ss_cold,ff_hot -j 2``, ``build/after_mismatch``, summed up by
+``scripts/mismatch_summary.py``) kept every sample's hysteresis inside the
+window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Falling sigma
+     - Lowest hysteresis
+     - Highest hysteresis
+   * - tt
+     - 8.56 mV
+     - 27.10 mV
+     - 29.05 mV
+   * - ss_cold
+     - 9.15 mV
+     - 22.26 mV
+     - 24.78 mV
+   * - ff_hot
+     - 8.13 mV
+     - 34.07 mV
+     - 39.22 mV
+
+The falling sigma at tt on these 30 seeds is over the specification's 8 mV
+(7.68 mV before). That is not the new sizes. The kit draws each device's
+mismatch in netlist order, and the redrawn comparator is extracted in another
+device order, so the same seeds give it new draws (the 30 falling thresholds
+before and after correlate by 0.15). With the old extraction's device order
+kept and only the new sizes written into it, the same 30 seeds give 7.69 mV
+against 7.68 mV (edited copies of a tt mismatch deck run at seeds 1 to 30,
+``build/seeds/tt_final`` against ``build/seeds/tt_base``). CI's 30 seeds
+thus carry about 1 mV of draw-to-draw spread, and any redrawing of the
+comparator or of a block before it in the netlist moves the figure by that
+much. A sigma that passes on any draw needs the true sigma lower, which in
+this design costs delay: XNA and XFN at l=8 (W/L kept) cost 5.1 ns at ss_cold
+and the PMOS mirrors at l=8 another 4.1 ns (``build/exp/d2_A8``, ``d2_pA``).
+
+Battery stack row in ABBA order
+-------------------------------
+
+The comparator's trip moves one way with the VT of M3 and MD2 and the other
+way with that of MD1 and M4, each with about the same weight. The stack row
+was drawn MD1, M3, M4, MD2, which puts M3 and MD2 one pitch (10.9 um) to the
+right of MD1 and M4 on average, so a VT gradient along the row shifted the
+trip by two pitches' worth. The row is now MD1, M3, MD2, M4 (``STACK_ORDER``
+in ``layout/slodrop_comparator.py``), in which the two pairs share a centroid.
+Each battery still sees its own gradient, but the two cancel at the trip.
+
+``make gradient`` now also moves the stack devices' gates by an assumed
+gradient of 10 uV/um along the row, at tt on the extracted comparator. The
+extraction's devices have no names and M3 shares its gate with MD1 (M4 with
+MD2), so ``scripts/gradient_shift.py`` takes a device as ``GATE@NET``, with
+NET at its drain or source (``battery_a@follow_a`` for MD1,
+``battery_a@top_a`` for M3). The same shifts with the earlier order's places,
+M4 at 5.8 um and MD2 at 16.8 um, were run on the same netlist for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - Falling threshold moved
+     - Rising threshold moved
+     - Run
+   * - MD1, M3, M4, MD2 (before)
+     - +0.34 mV
+     - +0.31 mV
+     - ``build/gradient/stack_before``
+   * - MD1, M3, MD2, M4 (drawn)
+     - +0.00 mV
+     - -0.06 mV
+     - ``build/gradient/stack``
