@@ -1255,14 +1255,14 @@ and the hysteresis current is the one that XHS passes into ``out2``.
 The table confirms the first cause. At tt M1 and M2 keep about 300 mV, three
 times what they need. At ff_hot both fall under 4 UT at the falling trip (98
 and 86 mV), and M2 has 67 mV at the rising trip, where stack B carries the
-larger current. In sample 44, whose bias currents run about 30 % high, M2 is
-down to 37 mV. XCA and XCB are in triode at every corner with about 40 mV
+larger current. In sample 44, whose battery feeds carry 28 % more current, M2
+is down to 37 mV. XCA and XCB are in triode at every corner with about 40 mV
 across them, so M1's and M2's drains sit just above the diodes' VGS, and XNA
 and XNB run 0.55 to 0.65 V above threshold at ff_hot. A device in triode below
 threshold loses current as its drain rises, and stack B's drain rises with
 stack B's current, which takes gain from the pair as the current grows.
 
-The table refutes the second cause. M3, M4, MD1 and MD2 sit 13 to 49 mV below
+The table refutes the second cause. M3, M4, MD1 and MD2 sit 12 to 49 mV below
 threshold with gm UT / Id between 0.47 and 0.48 in all six columns, the same
 inversion at tt as in sample 44 at ff_hot. Every other device keeps at least
 267 mV beyond its need (MB2 at the falling trip of sample 44).
@@ -1501,10 +1501,12 @@ device order, so the same seeds give it new draws (the 30 falling thresholds
 before and after correlate by 0.15). With the old extraction's device order
 kept and only the new sizes written into it, the same 30 seeds give 7.69 mV
 against 7.68 mV (edited copies of a tt mismatch deck run at seeds 1 to 30,
-``build/seeds/tt_final`` against ``build/seeds/tt_base``). CI's 30 seeds
-thus carry about 1 mV of draw-to-draw spread, and any redrawing of the
-comparator or of a block before it in the netlist moves the figure by that
-much. A sigma that passes on any draw needs the true sigma lower, which in
+``build/seeds/tt_final`` against ``build/seeds/tt_base``). Seventy more
+samples at tt on other seeds (``--samples 70 --seed 1``,
+``build/after_mismatch_tt70``) give 6.33 mV, and the 100 together 7.03 mV.
+CI's 30 seeds thus carry about 1 mV of draw-to-draw spread, and any redrawing
+of the comparator or of a block before it in the netlist moves the figure by
+that much. A sigma that passes on any draw needs the true sigma lower, which in
 this design costs delay: XNA and XFN at l=8 (W/L kept) cost 5.1 ns at ss_cold
 and the PMOS mirrors at l=8 another 4.1 ns (``build/exp/d2_A8``, ``d2_pA``).
 

@@ -39,7 +39,7 @@ XLB top_b top_b VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd
 * wider for a lower VGS at the same L, and the cascodes short for a small drop.
 XCA diode_a VSS drain_a drain_a sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gate at VSS, two fingers on a shared drain
 XCB GATE_NB VSS drain_b drain_b sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches the stack A cascode
-XNA diode_a diode_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=6 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ L sets the offset share; wide, since GATE_PA's lag is not the delay's
+XNA diode_a diode_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=6 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ L sets the offset share, and the width costs no delay on this side
 XNB GATE_NB GATE_NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.75 l=6 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ GATE_NB's lag sets the delay, so less wide than XNA
 
 * stack A current folded up to the GATE_PA diode
