@@ -1405,8 +1405,9 @@ were rerun with ``scripts/gradient_shift.py`` on the ff_hot threshold run of
 the redrawn chain (``build/after_nom``, shifted in ``build/pb/after_m15``,
 ``after_m30`` and ``after_p5``), and ``ff_rc_high`` with ``signoff sim
 sweeps/crossings.toml threshold --corner ff_rc_high`` (``build/after_rc_high``).
-The figures before are those of the section on mismatch above, the -15 mV one
-repeated here (``build/pb/base_m15``).
+The figures before were repeated on the chain as it was (``build/nom_ext``,
+shifted in ``build/pb/base_m15``, ``base_m30`` and ``base_p5``) and match
+those of the section on mismatch above.
 
 .. list-table::
    :header-rows: 1
