@@ -1511,13 +1511,12 @@ that much. A sigma that passes on any draw needs the true sigma lower, which in
 this design costs delay: XNA and XFN at l=8 (W/L kept) cost 5.1 ns at ss_cold
 and the PMOS mirrors at l=8 another 4.1 ns (``build/exp/d2_A8``, ``d2_pA``).
 
-The delay's mismatch tail at ss_cold, which the bias's spread sets, grows with
+The delay's mismatch tail at ss_cold, which the bias's spread sets, moves with
 the nominal figure. Eight fixed-seed samples of the delay bench at ss_cold
 (``signoff sim signoff/slodrop.toml delay --corner ss_cold --samples 8``,
 ``build/after_delay_mc``) gave 73.5, 79.5, 86.6, 88.7, 92.8, 95.2, 104.2 and
-110.1 ns, samples 7 and 8 over the 100 ns row as they were before the change
-at 102.0 and 104.9 ns. These samples keep the bias's draws, so the tail stays
-with the bias's spread.
+110.1 ns. Samples 7 and 8, whose bias currents are the lowest, are over the
+100 ns row, so the delay over mismatch waits on the bias's spread.
 
 Battery stack row in ABBA order
 -------------------------------
