@@ -1515,8 +1515,8 @@ The delay's mismatch tail at ss_cold, which the bias's spread sets, moves with
 the nominal figure. Eight fixed-seed samples of the delay bench at ss_cold
 (``signoff sim signoff/slodrop.toml delay --corner ss_cold --samples 8``,
 ``build/after_delay_mc``) gave 73.5, 79.5, 86.6, 88.7, 92.8, 95.2, 104.2 and
-110.1 ns. Samples 7 and 8, whose bias currents are the lowest, are over the
-100 ns row, so the delay over mismatch waits on the bias's spread.
+110.1 ns. Samples 7 and 8 are over the 100 ns row, so the delay over
+mismatch still waits on the bias's spread.
 
 Battery stack row in ABBA order
 -------------------------------
