@@ -91,7 +91,7 @@ mismatch: sequencer layout
 # each block's shortest bench at the crossings of process, supply and passives
 CROSSINGS_CONFIG := sweeps/crossings.toml
 CROSSINGS_OUT := build/crossings
-CROSSING_BENCHES ?= threshold delay stress startup pdcurrent droop vcore_ramp
+CROSSING_BENCHES ?= threshold delay stress startup pdcurrent droop vcore_ramp wakeup
 CROSSING_SIM = $(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --samples 0 -j 2
 
 # Every crossing runs even when one fails, and the table judges them all.
@@ -113,6 +113,17 @@ DIVIDER_STEP_OUT := build/divider_step
 divider-step: sequencer layout
 	rm -rf $(DIVIDER_STEP_OUT)
 	$(SIGNOFF) sim sweeps/divider_step.toml divider_step --corner tt,ss_cold -j 2 --out $(DIVIDER_STEP_OUT)
+
+# the wake after PD pulses of 10 ns to 3 us, at each corner
+WAKE_PULSES_OUT := build/wake_pulses
+WAKE_PULSES_CORNERS ?= tt,ss_cold,ff_hot
+
+.PHONY: wake-pulses
+
+wake-pulses: sequencer layout
+	rm -rf $(WAKE_PULSES_OUT)
+	$(SIGNOFF) sim sweeps/wake_pulses.toml wake_pulses --corner $(WAKE_PULSES_CORNERS) --samples 0 -j 2 \
+		--out $(WAKE_PULSES_OUT)
 
 # Threshold and hysteresis with the second stage's mirror copies offset by an
 # assumed VT gradient of 10 uV/um, rising towards the top of the floorplan. The

@@ -115,14 +115,17 @@ def decoder_inputs(code):
 
 
 def nmos_row():
-    """Logic NMOS from the left, then the precharge switch and the eight tap switches at the right edge."""
+    """Plate clamps and logic NMOS from the left, then the precharge switch and the eight tap switches at the right edge."""
     small = Unit("mvnfet", 0.42, 0.5, 1, gate_up=False)
     wide = Unit("mvnfet", 1, 0.5, 1, gate_up=False)
     long = Unit("mvnfet", 0.42, 4, 1, gate_up=False)
-    entries = [(small, nets("pdb", "PD", "VSS")), (small, nets("run_b", "pdb", "rs", "VSS")),
+    clamp = Unit("mvnfet", 2, 0.5, 1, gate_up=False)
+    entries = [(clamp, nets("top", "PD", "VSS")), (clamp, nets("tap4", "PD", "VSS")),
+               (small, nets("pdb", "PD", "VSS")), (small, nets("run_b", "pdb", "rs", "VSS")),
                (small, nets("rs", "EN", "VSS")), (wide, nets("timer", "run_b", "VSS")),
                (long, nets("done_b", "timer", "VSS")), (small, nets("done", "done_b", "VSS")),
-               (small, nets("pre", "PD", "VSS")), (small, nets("pre", "done", "VSS"))]
+               (small, nets("done", "run_b", "VSS")),
+               (small, nets("pre", "pdb", "pre_s1", "VSS")), (small, nets("pre_s1", "done", "VSS"))]
     entries += [(small, nets(f"trimb{bit}", f"TRIM{bit}", "VSS")) for bit in range(3)]
     for code in range(8):
         entries += [(small, nets(f"sel{code}", gate, "VSS")) for gate in decoder_inputs(code)]
@@ -139,8 +142,9 @@ def pmos_row():
     entries = [(switch, nets("top", "PD", "VCORE")),
                (small, nets("pdb", "PD", "VAON")), (small, nets("run_b", "pdb", "VAON")),
                (small, nets("run_b", "EN", "VAON")), (small, nets("ttop", "run_b", "VAON")),
-               (long, nets("done_b", "timer", "VAON")), (small, nets("done", "done_b", "VAON")),
-               (small, nets("pre_s1", "PD", "VAON")), (small, nets("pre", "done", "pre_s1", "VAON"))]
+               (long, nets("done_b", "timer", "VAON")), (small, nets("done_s", "done_b", "VAON")),
+               (small, nets("done", "run_b", "done_s", "VAON")),
+               (small, nets("pre", "pdb", "VAON")), (small, nets("pre", "done", "VAON"))]
     entries += [(small, nets(f"trimb{bit}", f"TRIM{bit}", "VAON")) for bit in range(3)]
     for code in range(8):
         a, b, c, d = decoder_inputs(code)

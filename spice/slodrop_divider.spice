@@ -20,7 +20,7 @@ X11 a10 BOTTOM VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
 * power-down switch
 XMtop top PD VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ about 430 ohm at 1.62 V, +0.6 mV of threshold
 
-* comparator input held at VREF, and the mux open, from PD falling until the comparator has started
+* comparator input held at VREF, and the mux open, from PD rising until the comparator has started
 * The comparator's start-up kicks its input by over 100 mV, and the string's
 * 0.5 us time constant would carry that kick past the sequencer's count. The
 * string runs on alone meanwhile and follows VCORE, so at the release VDIV
@@ -55,12 +55,25 @@ XCt timer VSS sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.1 pF on 630k, the drawn w
 XMtr timer run_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties 1.3 pF within a 50 ns PD pulse
 XMi1p done_b timer VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar on the slow ramp
 XMi1n done_b timer VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as the PMOS
-XMi2p done done_b VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, squares the slow edge
-XMi2n done done_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 
-* precharge switch
-Xnor_pre pre PD done VAON VSS slodrop_divider_nor2
+* done is held low until the bias is up, so a PD pulse too short to empty the
+* timer can't end the hold as PD falls
+XMi2p done_s done_b VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum NOR, squares the slow edge
+XMi2q done run_b done_s VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum NOR
+XMi2n done done_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum NOR
+XMi2m done run_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum NOR
+
+* precharge switch, on from PD rising until the timer ends
+Xnand_pre pre pdb done VAON VSS slodrop_divider_nand2
 XMpre VDIV pre VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, takes the kick at the comparator's input
+
+* capacitor plates emptied in power-down
+* The comparator's PD clamps kick VDIV by 0.4 V within a nanosecond of PD
+* rising, before the mux can open, and the kick lands on tap4. Emptying both
+* plates leaves the string as after a long PD, whatever the pulse's width, and
+* the step onto empty plates at PD falling is the compensated one.
+XMct top PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3 ns on the plates
+XMcb tap4 PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3 ns on the plates
 
 * upper string, 17 units
 Xu17 top u16 VSS slodrop_divider_unit
@@ -176,10 +189,10 @@ XMnc Y C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 XMnd Y D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends slodrop_divider_nor4
 
-* thick NOR2 for the precharge
-.subckt slodrop_divider_nor2 Y A B VAON VSS
-XMpa s1 A VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpb Y B s1 VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMna Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMnb Y B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends slodrop_divider_nor2
+* thick NAND2 for the precharge
+.subckt slodrop_divider_nand2 Y A B VAON VSS
+XMpa Y A VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb Y B VAON VAON sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMna Y A s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnb s1 B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends slodrop_divider_nand2
