@@ -115,13 +115,13 @@ def decoder_inputs(code):
 
 
 def nmos_row():
-    """Plate clamps and logic NMOS from the left, then the precharge switch and the eight tap switches at the right edge."""
+    """The top plate's clamp and logic NMOS from the left, then tap4's clamp, the precharge switch and the eight tap
+    switches at the right edge."""
     small = Unit("mvnfet", 0.42, 0.5, 1, gate_up=False)
     wide = Unit("mvnfet", 1, 0.5, 1, gate_up=False)
     long = Unit("mvnfet", 0.42, 4, 1, gate_up=False)
     clamp = Unit("mvnfet", 2, 0.5, 1, gate_up=False)
-    entries = [(clamp, nets("top", "PD", "VSS")), (clamp, nets("tap4", "PD", "VSS")),
-               (small, nets("pdb", "PD", "VSS")), (small, nets("run_b", "pdb", "rs", "VSS")),
+    entries = [(clamp, nets("top", "PD", "VSS")), (small, nets("pdb", "PD", "VSS")), (small, nets("run_b", "pdb", "rs", "VSS")),
                (small, nets("rs", "EN", "VSS")), (wide, nets("timer", "run_b", "VSS")),
                (long, nets("done_b", "timer", "VSS")), (small, nets("done", "done_b", "VSS")),
                (small, nets("done", "run_b", "VSS")),
@@ -129,6 +129,7 @@ def nmos_row():
     entries += [(small, nets(f"trimb{bit}", f"TRIM{bit}", "VSS")) for bit in range(3)]
     for code in range(8):
         entries += [(small, nets(f"sel{code}", gate, "VSS")) for gate in decoder_inputs(code)]
+    entries.append((clamp, nets("tap4", "PD", "VSS")))
     entries.append((wide, nets("VDIV", "pre", "VREF", "VSS")))
     entries += [(wide, nets("VDIV", f"sel{code}", f"tap{code}", "VSS")) for code in range(8)]
     return row(entries, ROW_GAP, False)
