@@ -74,6 +74,7 @@ demo: setup sequencer layout
 MISMATCH_CONFIG := sweeps/mismatch.toml
 MISMATCH_CORNERS ?= tt,ss_cold,ff_hot
 MISMATCH_SAMPLES ?= 100
+MISMATCH_JOBS ?= 2
 MISMATCH_OUT := build/mismatch
 
 .PHONY: mismatch crossings
@@ -83,7 +84,7 @@ MISMATCH_OUT := build/mismatch
 mismatch: sequencer layout
 	rm -rf $(MISMATCH_OUT)
 	$(SIGNOFF) sim $(MISMATCH_CONFIG) threshold --samples $(MISMATCH_SAMPLES) --corner $(MISMATCH_CORNERS) \
-		-j 2 --out $(MISMATCH_OUT); status=$$?; \
+		-j $(MISMATCH_JOBS) --out $(MISMATCH_OUT); status=$$?; \
 	$(PYTHON) scripts/mismatch_summary.py $(MISMATCH_OUT)/spec/values.csv \
 		--corners $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) || exit 1; \
 	echo "signoff sim exit status $$status"; exit $$status
