@@ -1034,6 +1034,10 @@ give no false trip at any corner.
 Wake-up after a short PD pulse
 ------------------------------
 
+This section describes the divider's earlier sequence, with the tap-4 switch
+closed in power-down. "Divider plates emptied in power-down" gives the cause
+and the sequence that replaced it.
+
 With the chain drawn the wake-up at ss_cold rose from 1.64 to 1.92 us, still
 under the specification's 2 us. The longest wake is the one after the 50 ns PD
 pulse. The pulse leaves ``tap4`` low, and when the precharge releases VDIV
@@ -1058,3 +1062,106 @@ faults. Every configuration ended SIGNOFF PASS. The hysteresis-phase and
 trim-order faults now patch the second stage's and the divider's layout
 scripts, since the detector simulates those blocks' extractions and a
 schematic patch would no longer reach the simulation.
+
+Divider plates emptied in power-down
+------------------------------------
+
+The precharge gate was NOR(PD, done), so in power-down the decoder closed the
+tap-4 switch and VDIV sat on ``tap4``. Within a nanosecond of PD rising the
+comparator's PD clamps pull its battery and follower nodes to VSS, and the
+gate capacitance of M1 and MB2 carries VDIV down by 0.4 V. Through the closed
+switch ``tap4`` fell from 0.63 to 0.44 V in 3 ns, and the floating ``top``
+followed it through C_top (30 ns pulse at ss_cold, ``build/exp/base_ss``).
+After a long PD the string empties anyway and starts clean, but after a short
+one ``tap4`` comes back with a deficit that the string's 0.5 us time constant
+has not cleared when the hold ends. The
+same deck on the earlier divider (below) woke in 1.95 us after a 10 ns pulse
+and 1.96 us after a 30 ns one, at ss_cold.
+
+We first opened the mux and held VDIV at VREF from PD rising, with the
+precharge gate as NAND(pdb, done). That brought the 10 ns and 30 ns wakes at
+ss_cold only to 1.82 and 1.83 us (a copy of the deck with wider saves,
+``build/exp/new_ss``). The kick arrives before the three gates from PD to the
+tap switch have opened it, so most of it still reached ``tap4``. The 10 ns
+pulse also left the timer charged, so ``done`` was still high as PD fell and
+``pre`` dipped for about 3 ns before the hold came back.
+
+Three changes are kept:
+
+- Two NMOS switches (w=2) empty ``top`` and ``tap4`` to VSS while PD is high.
+  Whatever the pulse's width, the plates start empty as after a long PD, and
+  the step at PD falling is the compensated one, since the mux is still open
+  and the comparator's input is not on ``tap4``.
+- ``done`` is a NOR of ``done_b`` and ``run_b``, so it stays low until
+  BIAS_OK is back, about 0.3 us after PD falls. By then the timer is empty.
+- The precharge gate is NAND(pdb, done), so the mux is open and VDIV is held
+  at VREF through power-down and on until the timer ends.
+
+At the end of the hold ``tap4`` now sits 9 to 19 mV above its settled value
+after every width, on the same side as after a long PD (the analog chain with
+every block extracted, ss_cold). With VCORE at 1.57 V, below the threshold,
+VDIV rose at most 4.1 mV above VREF after the hold (10 ns pulse, ss_cold) and
+DET stayed low at tt, ss_cold and ff_hot.
+
+``make wake-pulses`` gives the wake after each pulse width, with VCORE
+healthy and every block extracted (``build/wake_pulses_tt``,
+``build/wake_pulses_ss_cold`` and ``build/wake_pulses_ff_hot``, the target's
+run one corner at a time). The earlier divider's column is ``build/exp/base_ss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PD pulse
+     - Earlier, ss_cold
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 10 ns
+     - 1.951 us
+     - 1.634 us
+     - 1.635 us
+     - 1.534 us
+   * - 30 ns
+     - 1.963 us
+     - 1.614 us
+     - 1.715 us
+     - 1.614 us
+   * - 100 ns
+     - 1.887 us
+     - 1.644 us
+     - 1.645 us
+     - 1.544 us
+   * - 300 ns
+     - 1.649 us
+     - 1.644 us
+     - 1.645 us
+     - 1.544 us
+   * - 1 us
+     - 1.645 us
+     - 1.644 us
+     - 1.645 us
+     - 1.644 us
+   * - 3 us
+     - 1.645 us
+     - 1.644 us
+     - 1.645 us
+     - 1.644 us
+
+Every wake now lies within a clock period of the one after a long PD, and
+``rst_n`` follows READY within 10 ns. The spread between widths comes from the
+sequencer's count, which starts on one clock edge or the next. After the 30 ns
+pulse at ss_cold READY itself comes one clock later, 1.71 us after PD falls
+against 1.63 us after the other widths, with the earlier divider as with the
+first fix (``build/exp/base_ss`` and ``new_ss``). The wakeup bench
+gives 1.64 us at tt, 1.69 us at ss_cold (the 50 ns pulse, one clock after the
+long PD) and 1.64 us at ff_hot, with ``rst_n`` at most 4.7 mV while masked
+(``build/final/wakeup_tt``, ``wakeup_ss_cold`` and ``wakeup_ff_hot``).
+
+The cost is in power-down. VREF now holds VDIV through the precharge switch,
+and the eight open tap switches stand between VDIV and a string at VSS, so
+VREF's power-down current at ff_hot rose from 0.32 to 2.6 nA, and is 16 pA at
+tt (a copy of the pdcurrent bench reading VREF's source, ``build/exp/old_pd``
+and ``build/final/pd_diag``). Before, VREF saw only the precharge switch, open
+onto VDIV near VSS, beside the comparator's gates. The VAON power-down current at ff_hot fell from 10.5 to 6.9 nA
+(``build/final/rows``). The clamp and its track add 5 fF of wiring to
+``tap4``, and the block is 3.4 um taller (173.1 by 241.5 um).
