@@ -1778,11 +1778,12 @@ Three changes are kept:
 - The precharge gate is NAND(pdb, done), so the mux is open and VDIV is held
   at VREF through power-down and on until the timer ends.
 
-At the end of the hold ``tap4`` now sits 9 to 19 mV above its settled value
-after every width, on the same side as after a long PD (the analog chain with
-every block extracted, ss_cold). With VCORE at 1.57 V, below the threshold,
-VDIV rose at most 4.1 mV above VREF after the hold (10 ns pulse, ss_cold) and
-DET stayed low at tt, ss_cold and ff_hot.
+At the end of the hold ``tap4`` now sits 8 to 18 mV above its settled value
+after every width, on the same side as after a long PD. With VCORE at 1.57 V,
+below the threshold, VDIV rose at most 2.2 mV above VREF after the hold (10 ns
+pulse, ss_cold) and DET stayed low at tt, ss_cold and ff_hot. These come from
+an uncommitted deck with the same pulses on the analog chain, every block
+extracted (``build/merged/chain_ss`` and ``chain_low``).
 
 ``make wake-pulses`` gives the wake after each pulse width, with VCORE
 healthy and every block extracted (``build/wake_pulses_tt``,
