@@ -1846,4 +1846,7 @@ tt (a copy of the pdcurrent bench reading VREF's source, ``build/exp/old_pd``
 and ``build/final/pd_diag``). Before, VREF saw only the precharge switch, open
 onto VDIV near VSS, beside the comparator's gates. The VAON power-down current at ff_hot fell from 10.5 to 6.9 nA
 (``build/final/rows``). The clamp and its track add 5 fF of wiring to
-``tap4``, and the block is 3.4 um taller (173.1 by 241.5 um).
+``tap4``, beside the clamp's own junction, and this load on the bottom plate
+slows the delay at ss_cold by 0.5 ns (87.5 against 88.0 ns on the merged
+chain, ``build/merged/delay_old`` and ``delay_new``). The block is 3.4 um
+taller (173.1 by 241.5 um).
