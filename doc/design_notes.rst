@@ -1788,7 +1788,9 @@ extracted (``build/merged/chain_ss`` and ``chain_low``).
 ``make wake-pulses`` gives the wake after each pulse width, with VCORE
 healthy and every block extracted (``build/wake_pulses_tt``,
 ``build/wake_pulses_ss_cold`` and ``build/wake_pulses_ff_hot``, the target's
-run one corner at a time). The earlier divider's column is ``build/exp/base_ss``.
+run one corner at a time, at 45c4ae8). The earlier divider's column is
+``build/exp/base_ss``. After the merge with the redrawn comparator the ss_cold
+column came out the same to 1 ns (``build/merged/wake_pulses_ss_cold``).
 
 .. list-table::
    :header-rows: 1
@@ -1837,7 +1839,8 @@ against 1.63 us after the other widths, with the earlier divider as with the
 first fix (``build/exp/base_ss`` and ``new_ss``). The wakeup bench
 gives 1.64 us at tt, 1.69 us at ss_cold (the 50 ns pulse, one clock after the
 long PD) and 1.64 us at ff_hot, with ``rst_n`` at most 4.7 mV while masked
-(``build/final/wakeup_tt``, ``wakeup_ss_cold`` and ``wakeup_ff_hot``).
+(``build/final/wakeup_tt``, ``wakeup_ss_cold`` and ``wakeup_ff_hot``, at
+45c4ae8).
 
 The cost is in power-down. VREF now holds VDIV through the precharge switch,
 and the eight open tap switches stand between VDIV and a string at VSS, so
