@@ -257,7 +257,7 @@ Review of the drawn comparator and of drawing the rest
 Once the specification was built with the comparator drawn, the circuits, the
 comparator's layout script and the design notes were read again against
 drawing the other four blocks. Four cases came from that reading and three
-from the lead's own runs. D2 and D3 were partly refuted by runs before any
+from review runs. D2 and D3 were partly refuted by runs before any
 drawing, and the table keeps the parts that stand.
 
 .. list-table::
@@ -350,3 +350,74 @@ drawing, and the table keeps the parts that stand.
        side's current, or a smaller ``gate_pa`` swing, is the lever if a
        later change spends it.
      - Delay at ss_cold 84.1 ns with every block drawn, 88.2 ns bound.
+
+Review of the drawn chain before assembly
+-----------------------------------------
+
+With all five blocks drawn, the layout scripts, the circuits, the design
+notes and the floorplan were read again for faults that the macro's assembly
+would meet, and checked against review runs. E1, E2, E8 and E9 concern the
+chain as it stands and are below. E3 to E6 concern the assembled macro (the
+wiring between blocks, its shields, the routed sequencer and the macro's
+views) and E7 the model's dynamics. Those seven are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - ``pre`` was NOR(PD, done), so the tap switch stayed closed in
+       power-down while the comparator's clamps collapsed its stacks. A short
+       PD pulse left ``tap4`` low at the hold's end, and the wake at ss_cold
+       took 1.95 us after a 10 ns pulse, 2.095 and 2.148 us in two mismatch
+       samples.
+     - serious
+     - The precharge gate is NAND(``pdb``, ``done``), so the mux opens and
+       VDIV is held at VREF from PD rising. ``top`` and ``tap4`` are pulled to
+       VSS in power-down, so that every pulse leaves the string as a long PD
+       does, and ``done`` stays low until BIAS_OK is back. The comparator's
+       clamps pull VDIV down within 1 ns of PD rising, before the mux can
+       open, which is why the plates are emptied as well.
+     - ``make wake-pulses`` (10 ns to 3 us): at most 1.715 us at every
+       corner, worst at 30 ns at ss_cold, where READY comes one clock later.
+       Wakeup bench at the four crossings 1.644 to 1.645 us. Not run: the
+       wakeup bench over 30 mismatch samples.
+   * - E2
+     - At 125 C the hysteresis followed the absolute bias current: 26 of 100
+       samples at ff_hot above 50 mV (up to 78.4 mV), 35.3 mV at
+       ``ff_rc_high`` against 45.5 mV at ff_hot.
+     - serious
+     - The operating points at both trips show M1 and M2 short of VSD at
+       125 C (M2 at 67 mV against 137 mV at the rising trip), since XCA and
+       XCB sit in triode over the NMOS diodes. The stacks stay in weak
+       inversion. Wider NMOS diodes (XNA, XFN w=2.5, XNB and XPD1/XPD2
+       w=1.75) and short bottom cascodes (l=0.5) give the pair its VSD.
+     - ``make mismatch``, 100 samples at each corner: hysteresis 27.1 to
+       29.3 mV at tt, 22.2 to 24.7 mV at ss_cold, 33.9 to 43.7 mV at ff_hot.
+       A -15 mV shift on every PBIAS gate moves it by +1.2 mV (was +6.7 mV).
+       Design notes, "Hysteresis at 125 C and the input pair's headroom".
+   * - E8
+     - The battery stack row MD1 M3 M4 MD2 put M3 and MD2 one pitch from
+       MD1 and M4, so a gradient along the row did not cancel.
+     - minor
+     - Drawn MD1, M3, MD2, M4, so that {M3, MD2} and {MD1, M4} share a
+       centroid.
+     - ``make gradient`` at 10 uV/um along the row: trips moved by +0.00
+       and -0.06 mV (old order +0.34 and +0.31 mV).
+   * - E9
+     - The bias current spreads by about 14 % (one sigma) over mismatch, and
+       over samples at ss_cold the delay and start-up rows fail with it.
+     - serious
+     - Open. ``make bias-spread`` and ``make bias-groups`` put two thirds of
+       the spread on the loop's PMOS mirror and a quarter on the K = 4
+       pair. A loop with a long mirror and a K = 16 pair cut the spread to
+       4 %, but drawn it started within 0.1 us of the limit and its BIAS_OK
+       did not fall after a VAON collapse, so it was not kept. BIAS_OK needs
+       a supply-level qualifier before such a loop can be used.
+     - Design notes, "Bias current spread" and "A bias loop with a long
+       mirror". ``make yield`` at ss_cold, in ``signoff/pending``.
