@@ -26,7 +26,9 @@ through the rising threshold, and for 14 clocks of the sequencer after each
 start (two to synchronise its reset, twelve counted).
 
 When PD rises, the divider, bias and comparator draw only leakage and
-``RST_N`` is held low. When PD falls, ``RST_N`` stays low while the bias
+``RST_N`` is held low. The divider's tap multiplexer opens, its string and
+capacitors are pulled to VSS, and VDIV is held at VREF, so a PD pulse of any
+width leaves the divider as a long power-down does. When PD falls, ``RST_N`` stays low while the bias
 starts, VDIV is held at VREF and the sequencer counts, and is released within
 2 us if VCORE is healthy. The sequencer also starts its count again whenever
 VCORE has been below about 1.35 V (a VCORE detector at 0.41 of VAON) or the
@@ -76,8 +78,9 @@ Pins
    * - VREF
      - input
      - analog
-     - 0.600 V reference, a gate load except for about 0.7 us after each
-       start, when VDIV is held at it
+     - 0.600 V reference, a gate load except in power-down and for about
+       0.7 us after each start, when VDIV is held at it (2.6 nA of leakage
+       through the open tap switches at ff_hot in power-down)
    * - CLK
      - input
      - VCORE
@@ -137,12 +140,14 @@ as capacitance from the floorplan. "Model" is the Python model
 (``model/slodrop_model.py``) fitted to block simulations at the same corner.
 
 The runs are named as follows. *Sign-off* is ``signoff run
-signoff/slodrop.toml`` in the ``.ci/run`` of a clean clone of commit 7f5f610,
+signoff/slodrop.toml`` in the ``.ci/run`` of a clean clone of commit 71b1b6e,
 which CI repeats on every landing. *Trim*, *overdrive*, *records* and
 *mismatch* are the make targets of those names (``build/trim``,
 ``build/overdrive``, ``build/records``, ``build/mismatch``), which run outside
-CI. Trim, overdrive and mismatch were run on the drawn chain, records at an
-earlier revision with only the comparator drawn.
+CI. Mismatch was run on commit 71b1b6e's circuits, trim and overdrive on the
+drawn chain of commit 2467d1d, before the comparator's headroom fix and the
+divider's power-down change, and records at an earlier revision with only the
+comparator drawn.
 
 .. list-table::
    :header-rows: 1
@@ -157,24 +162,24 @@ earlier revision with only the comparator drawn.
      - Run
    * - Falling threshold
      - code 4, slow ramp
-     - 1621.8 mV
-     - 1623.0 mV
-     - 1629.7 mV
+     - 1622.0 mV
+     - 1623.4 mV
+     - 1629.3 mV
      - 1600 to 1640 mV
      - extracted
      - sign-off
    * - Falling threshold
      - code 4
-     - 1621.8 mV
-     - 1622.9 mV
-     - 1629.8 mV
+     - 1622.0 mV
+     - 1623.3 mV
+     - 1629.4 mV
      - 1600 to 1640 mV (own row)
      - model
      - sign-off
    * - Threshold sigma before trim
      - code 4, 30 mismatch samples
      -
-     - 7.68 mV
+     - 7.10 mV
      -
      - at most 8 mV
      - extracted
@@ -182,16 +187,16 @@ earlier revision with only the comparator drawn.
    * - Threshold sigma before trim
      - code 4, 100 mismatch samples
      -
-     - 6.58 mV
-     - 7.17 mV (ss_cold and ff_hot)
+     - 6.69 mV
+     - 7.34 mV (ss_cold)
      -
      - extracted
      - mismatch
    * - Hysteresis
      - code 4
-     - 23.5 mV
-     - 28.4 mV
-     - 45.5 mV
+     - 23.4 mV
+     - 28.2 mV
+     - 36.5 mV
      - 20 to 50 mV
      - extracted
      - sign-off
@@ -205,33 +210,33 @@ earlier revision with only the comparator drawn.
      - trim
    * - Detection delay
      - 1 ns step from 1.80 V to 50 mV below the threshold
-     - 74.5 ns
-     - 75.7 ns
-     - 84.1 ns
+     - 69.1 ns
+     - 77.7 ns
+     - 88.0 ns
      - at most 100 ns
      - extracted
      - sign-off
    * - Detection delay
      - as above
-     - 74.7 ns
-     - 74.7 ns
-     - 82.3 ns
+     - 71.8 ns
+     - 76.5 ns
+     - 86.0 ns
      - within 15 % of the transistors
      - model
      - sign-off
    * - Model against transistors
      - delay at 50 mV
-     - 1.33 %
-     - 1.33 %
-     - 4.11 %
+     - 1.55 %
+     - 1.55 %
+     - 3.91 %
      - at most 15 %
      - model
      - sign-off
    * - Input noise to 10 MHz
      - referred to VCORE, at the threshold, estimate from ``.noise``
-     - 443.8 uV
-     - 455.2 uV
-     - 507.2 uV
+     - 468.8 uV
+     - 474.9 uV
+     - 486.0 uV
      - at most 500 uV (stretch)
      - extracted
      - sign-off
@@ -247,7 +252,7 @@ earlier revision with only the comparator drawn.
      - PD high, 125 C
      -
      -
-     - 10.5 nA
+     - 6.9 nA
      - at most 100 nA
      - extracted
      - sign-off
@@ -255,7 +260,7 @@ earlier revision with only the comparator drawn.
      - PD high, 125 C, clock running
      -
      -
-     - 1585 nA
+     - 1547 nA
      - reported
      - extracted
      - sign-off
@@ -263,7 +268,7 @@ earlier revision with only the comparator drawn.
      - PD falling to a valid ``RST_N``
      - 1.64 us
      - 1.64 us
-     - 1.92 us
+     - 1.69 us
      - at most 2 us
      - extracted
      - sign-off
@@ -293,16 +298,16 @@ earlier revision with only the comparator drawn.
      - sign-off
    * - Thin-oxide stress
      - highest voltage across two terminals
-     - 1.30 V
-     - 1.42 V
-     - 1.52 V
+     - 1.27 V
+     - 1.39 V
+     - 1.49 V
      - at most 1.95 V
      - extracted
      - sign-off
 
-Of the active power at tt, 43.2 uW is drawn from VAON and 4.0 uW from VCORE.
+Of the active power at tt, 43.3 uW is drawn from VAON and 4.0 uW from VCORE.
 The droop, VCORE-ramp and VAON-ramp benches counted no wrong or late
-``RST_N`` event at any corner, and the battery nodes were within 0.89 mV of
+``RST_N`` event at any corner, and the battery nodes were within 0.85 mV of
 their final difference when the VDIV hold ended (the project's own rows, run
 in the sign-off).
 
@@ -539,9 +544,12 @@ wakeup --corner tt``, ``build/wakeup_tt``). It wakes the macro from power-down
 at 0.3 us, after a 50 ns PD pulse at 3 us and after a 5 us power-down at 11 us.
 Each time ``RST_N`` rises about 1.6 us after PD falls, once the bias has
 started, the VDIV hold has ended and the sequencer has counted 12 clocks.
-At ss_cold the wake after the 50 ns pulse is the longest, 1.92 us, because the
-divider's tap is still recovering from the pulse when the hold ends (design
-notes, section "Wake-up after a short PD pulse"). At 15 us the macro wakes with VCORE at 1.57 V, below the threshold, so ``RST_N``
+Power-down empties the divider's string and capacitors, so a short pulse
+leaves it as a long one does. Over PD pulses of 10 ns to 3 us the wake is at
+most 1.715 us at every corner, and the longest, after a 30 ns pulse at
+ss_cold, is the sequencer's count ending one clock later (``make
+wake-pulses``, design notes, section "Divider plates emptied in
+power-down"). At 15 us the macro wakes with VCORE at 1.57 V, below the threshold, so ``RST_N``
 stays low until VCORE returns at 18 us. At 21 us it wakes with VCORE absent,
 and ``RST_N`` rises only after VCORE has ramped back and the sequencer has
 counted again.
@@ -589,9 +597,9 @@ Layout
 ------
 
 All five analog blocks are drawn and placed as the chain is floorplanned: the
-comparator (58.5 by 85.7 um) with the second stage (87.2 by 50.8 um) under it
+comparator (58.5 by 86.7 um) with the second stage (87.2 by 51.0 um) under it
 and the output block (56.4 by 72.0 um) under that, the divider
-(173.1 by 238.1 um) on the left and the bias (76.2 by 111.4 um) on the right.
+(173.1 by 241.5 um) on the left and the bias (76.2 by 111.4 um) on the right.
 The second stage's mirror copies sit in line under their references in the
 comparator. Each block is clean in Magic and KLayout DRC and matches its
 schematic in netgen, in its own configuration. The wiring between the blocks
@@ -603,25 +611,30 @@ is capacitance from the floorplan's lengths.
 Unmet and open
 --------------
 
-Every binding row of the specification is met. Two stretch rows are missed
-and gate nothing, and one result of a longer run outside CI is unmet. They
-stand in the project's list of open items, ``signoff/pending``, which CI
-prints:
+Every binding row of the specification is met at every corner. One stretch
+row is missed and gates nothing, and one result of a longer run outside CI is
+unmet. Both stand in the project's list of open items, ``signoff/pending``,
+which CI prints:
 
-- Delay at most 60 ns. The delay is 75 to 84 ns. It is set by how much current
+- Delay at most 60 ns. The delay is 69 to 88 ns. It is set by how much current
   the stacks carry at 50 mV of overdrive, and more current would cost power
   that the 50 uW row does not leave (see the design notes).
-- Input noise at most 500 uV. It is met at tt and ss_cold and missed at ff_hot
-  (507.2 uV).
-- Hysteresis over mismatch at ff_hot. 26 of 100 mismatch samples are above
-  the 50 mV ceiling, up to 78.4 mV, while tt and ss_cold stay inside the window
-  in every sample (*mismatch*). The design notes trace it to the bias
-  current's spread, and give three attempts that were not kept.
+- Delay and start-up over mismatch at ss_cold. Over 30 mismatch samples
+  (``make yield``) the delay reaches 116.3 ns in six samples over 100 ns and
+  the start-up 1.30 us in five over 1.2 us, because the bias current spreads
+  by about 14 %. The design notes trace the spread to the bias loop's PMOS
+  mirror and give a redesign that cut it to 4 % and was not kept.
+
+The input-noise stretch row is now met, 486.0 uV at ff_hot. The hysteresis
+over mismatch at ff_hot, open before, is inside the window in every sample
+since the comparator's input pair got its headroom back (*mismatch*).
 
 The extraction keeps each well junction only as an area capacitance. With the
 rest of every drawn block's well junctions added at zero bias, an upper bound,
-the delay at ss_cold is 88.2 ns against 84.1 ns without (``make junctions``,
-described in the design notes, section "Delay with every block drawn").
+the delay at ss_cold was 88.2 ns against 84.1 ns without at commit 2467d1d
+(``make junctions``, described in the design notes, section "Delay with every
+block drawn"). It was not rerun after the comparator's and divider's changes,
+which moved the delay at ss_cold from 84.1 to 88.0 ns.
 
 The plots are written by ``scripts/plot_datasheet.py``, and the layout
 picture by ``layout/plot_layout.py``. The trim, overdrive, droop-record and

@@ -1853,3 +1853,162 @@ onto VDIV near VSS, beside the comparator's gates. The VAON power-down current a
 slows the delay at ss_cold by 0.5 ns (87.5 against 88.0 ns on the merged
 chain, ``build/merged/delay_old`` and ``delay_new``). The block is 3.4 um
 taller (173.1 by 241.5 um).
+
+Mismatch, crossings and yield on the mended chain
+-------------------------------------------------
+
+With the comparator mended for its headroom at 125 C, the battery stack row
+in ABBA order and the divider emptied in power-down, the longer runs were
+made again on the drawn chain (every block extracted, bias unchanged).
+
+``make mismatch`` (100 fixed-seed samples at each corner, ``build/mismatch``)
+keeps every sample's hysteresis inside the window, and ff_hot's tail is gone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Falling sigma
+     - Lowest hysteresis
+     - Highest hysteresis
+   * - tt
+     - 6.69 mV
+     - 27.11 mV
+     - 29.28 mV
+   * - ss_cold
+     - 7.34 mV
+     - 22.16 mV
+     - 24.68 mV
+   * - ff_hot
+     - 6.07 mV
+     - 33.87 mV
+     - 43.66 mV
+
+CI's 30 samples at tt give 7.10 mV (``signoff sim signoff/slodrop.toml
+threshold --corner tt``, ``build/me/sig_tt``). As the section on the
+hysteresis at 125 C explains, that figure moves by about 1 mV whenever a
+block before or in the comparator changes its device count or order, since
+the draws follow the netlist.
+
+``make crossings`` now includes the wakeup bench, and all 44 binding figures
+pass (``build/crossings``). The start-up at ss_cold with VAON at 3.465 V,
+1.113 us, is the closest to its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - ss_cold_vaon_high
+     - ff_hot_vaon_low
+     - ss_rc_low
+     - ff_rc_high
+   * - ``threshold``
+     - ``vth_fall_mv``
+     - at least 1600, at most 1640
+     - 1623 mV
+     - 1627.3 mV
+     - 1621.6 mV
+     - 1628.7 mV
+   * - ``threshold``
+     - ``hyst_mv``
+     - at least 20, at most 50
+     - 22.94 mV
+     - 36.53 mV
+     - 23.26 mV
+     - 34.27 mV
+   * - ``delay``
+     - ``delay_ns``
+     - at most 100
+     - 84.577 ns
+     - 70.519 ns
+     - 73.751 ns
+     - 80.336 ns
+   * - ``delay``
+     - ``delay_ns``
+     - at most 60 (stretch)
+     - 84.577 ns, missed
+     - 70.519 ns, missed
+     - 73.751 ns, missed
+     - 80.336 ns, missed
+   * - ``stress``
+     - ``thin_max_v``
+     - at most 1.95
+     - 1.498 V
+     - 1.2666 V
+     - 1.5524 V
+     - 1.2107 V
+   * - ``startup``
+     - ``settle_us``
+     - at most 1.2
+     - 1.113 us
+     - 0.84981 us
+     - 0.96705 us
+     - 1.1231 us
+   * - ``startup``
+     - ``battery_hold_mv``
+     - at most 2
+     - 0.51514 mV
+     - 0.96352 mV
+     - 0.4788 mV
+     - 1.0059 mV
+   * - ``pdcurrent``
+     - ``iaon_pd_na``
+     - at most 100
+     - 0.27112 nA
+     - 6.3505 nA
+     - 0.25123 nA
+     - 6.8506 nA
+   * - ``pdcurrent``
+     - ``icore_pd_na``
+     - no limit (stretch)
+     - 663.95 nA
+     - 1552.8 nA
+     - 664.52 nA
+     - 1582.2 nA
+   * - ``droop``
+     - ``missed_events``
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``vcore_ramp``
+     - ``missed_events``
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``wakeup``
+     - ``wake_us``
+     - at most 2
+     - 1.644 us
+     - 1.6448 us
+     - 1.6449 us
+     - 1.6441 us
+   * - ``wakeup``
+     - ``masked_max_v``
+     - at most 0.3
+     - 0.0056732 V
+     - 0.0015023 V
+     - 0.0052825 V
+     - 0.0010643 V
+
+``make yield YIELD_BENCHES="delay startup"`` (30 fixed-seed samples at
+ss_cold, ``build/yield``) shows what the bias current's spread still costs.
+The delay runs from 65.7 to 116.3 ns with six samples over 100 ns, the
+start-up from 0.88 to 1.30 us with five samples over 1.2 us, and the PBIAS
+unit current from 0.242 to 0.506 uA against 0.339 uA nominal. The battery
+difference at the hold's end stays under 0.7 mV. The wakeup bench was not
+run over the samples here, since its 30 runs take about 2.5 CPU-hours. This
+is the open item that the sections on the bias current's spread and on the
+long-mirror loop describe.
+
+The ``.ci/run`` of a clean clone of 71b1b6e took 43.3 minutes on 8 cores and
+ended SIGNOFF PASS for all six configurations, with ``make crossings`` and
+``make yield`` running beside it for most of that time. The four faults of
+``signoff/slodrop.toml`` took 301 s of it, since the trim-order model fault
+now reruns only the ``model_threshold`` bench.
+

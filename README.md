@@ -65,33 +65,34 @@ Every analog figure below comes from the drawn chain: all five analog blocks
 extracted (capacitance only), with the wiring between them as capacitance from
 the floorplan's lengths, and the sequencer as its generated cell netlist. The
 figures are printed by `signoff run signoff/slodrop.toml` in the `.ci/run` of
-a clean clone of commit 7f5f610, which CI repeats on every landing. That
-`.ci/run` took 24.5 minutes on 8 cores and ended SIGNOFF PASS for all six
-configurations. The noise figures come from the same run's noise bench. The
-threshold sigma is 30 fixed-seed mismatch samples at tt, as the row asks.
+a clean clone of commit 71b1b6e, which CI repeats on every landing. That
+`.ci/run` took 43.3 minutes on 8 cores, with `make crossings` and `make yield`
+running beside it, and ended SIGNOFF PASS for all six configurations. The
+noise figures come from the same run's noise bench. The threshold sigma is 30
+fixed-seed mismatch samples at tt, as the row asks.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Delay, 1 ns step to 50 mV below the threshold | at most 100 ns | 75.7 ns | 84.1 ns | 74.5 ns | delay |
-| Delay, stretch | at most 60 ns | 75.7 ns, missed | 84.1 ns, missed | 74.5 ns, missed | delay |
-| Falling threshold, trim code 4 | 1600 to 1640 mV | 1623.0 mV | 1621.8 mV | 1629.7 mV | threshold |
-| Threshold sigma | at most 8 mV | 7.68 mV | | | threshold |
-| Hysteresis | 20 to 50 mV | 28.4 mV | 23.5 mV | 45.5 mV | threshold |
-| Model's delay at 50 mV against the transistors | at most 15 % | 1.33 % | 2.11 % | 4.11 % | model |
-| Model's falling threshold, trim code 4 (own row) | 1600 to 1640 mV | 1622.9 mV | 1621.8 mV | 1629.8 mV | model |
+| Delay, 1 ns step to 50 mV below the threshold | at most 100 ns | 77.7 ns | 88.0 ns | 69.1 ns | delay |
+| Delay, stretch | at most 60 ns | 77.7 ns, missed | 88.0 ns, missed | 69.1 ns, missed | delay |
+| Falling threshold, trim code 4 | 1600 to 1640 mV | 1623.4 mV | 1622.0 mV | 1629.3 mV | threshold |
+| Threshold sigma | at most 8 mV | 7.10 mV | | | threshold |
+| Hysteresis | 20 to 50 mV | 28.2 mV | 23.4 mV | 36.5 mV | threshold |
+| Model's delay at 50 mV against the transistors | at most 15 % | 1.55 % | 2.29 % | 3.91 % | model |
+| Model's falling threshold, trim code 4 (own row) | 1600 to 1640 mV | 1623.3 mV | 1622.0 mV | 1629.4 mV | model_threshold |
 | Droop record, wrong or late events | 0 | 0 | 0 | 0 | droop |
 | Highest `rst_n` with VCORE absent | at most 0.3 V | 0.024 V | 0.032 V | 0.014 V | absent |
-| Thin-oxide stress | at most 1.95 V | 1.424 V | 1.522 V | 1.304 V | stress |
-| Power-down VAON current | at most 100 nA | | | 10.5 nA | pdcurrent |
-| Power-down VCORE current, clock running | reported | | | 1585 nA | pdcurrent |
-| Wake-up, PD falling to valid `rst_n` | at most 2 us | 1.64 us | 1.92 us | 1.64 us | wakeup |
-| Highest `rst_n` before release | at most 0.3 V | 0.002 V | 0.005 V | 0.002 V | wakeup |
+| Thin-oxide stress | at most 1.95 V | 1.394 V | 1.495 V | 1.270 V | stress |
+| Power-down VAON current | at most 100 nA | | | 6.9 nA | pdcurrent |
+| Power-down VCORE current, clock running | reported | | | 1547 nA | pdcurrent |
+| Wake-up, PD falling to valid `rst_n` | at most 2 us | 1.64 us | 1.69 us | 1.64 us | wakeup |
+| Highest `rst_n` before release | at most 0.3 V | 0.002 V | 0.005 V | 0.001 V | wakeup |
 | Start-up, bias and battery nodes within 5% | at most 1.2 us | 0.95 us | 1.13 us | 0.84 us | startup |
 | Active power, clock running | at most 50 uW | 47.2 uW | | | power |
-| Input noise to 10 MHz, stretch (estimate from .noise) | at most 500 uV | 455.2 uV | 443.8 uV | 507.2 uV, missed | noise |
+| Input noise to 10 MHz, stretch (estimate from .noise) | at most 500 uV | 474.9 uV | 468.8 uV | 486.0 uV | noise |
 | Sequencer reset on a slow VCORE ramp, wrong events (own row) | 0 | 0 | 0 | 0 | vcore_ramp |
 | VAON ramp with VCORE up, wrong events (own row) | 0 | 0 | 0 | 0 | aon_ramp |
-| Battery difference at the end of the VDIV hold (own row) | at most 2 mV | 0.68 mV | 0.44 mV | 0.89 mV | startup |
+| Battery difference at the end of the VDIV hold (own row) | at most 2 mV | 0.74 mV | 0.48 mV | 0.85 mV | startup |
 
 The sequencer's rows have no process corner of their own. Its Icarus bench
 (RTL and gate netlist) counts 0 failed checks and its reset test 0 unknown
@@ -105,10 +106,10 @@ netgen LVS matched, and its row met at the three corners (same `.ci/run`).
 
 | Configuration | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `signoff/comparator.toml` | delay | 56.6 ns | 62.8 ns | 55.8 ns |
-| `signoff/divider.toml` | falling threshold | 1623.1 mV | 1621.9 mV | 1629.5 mV |
+| `signoff/comparator.toml` | delay | 56.9 ns | 64.3 ns | 51.2 ns |
+| `signoff/divider.toml` | falling threshold | 1623.4 mV | 1622.1 mV | 1629.3 mV |
 | `signoff/bias.toml` | start-up | 0.89 us | 1.07 us | 0.80 us |
-| `signoff/stage2.toml` | hysteresis | 28.2 mV | 23.3 mV | 44.0 mV |
+| `signoff/stage2.toml` | hysteresis | 28.0 mV | 23.3 mV | 36.2 mV |
 | `signoff/output.toml` | highest `rst_n` with VCORE absent | 0.023 V | 0.029 V | 0.013 V |
 
 Six planted faults are [[fault]] entries, each a patch applied to a copy,
@@ -135,18 +136,22 @@ are in the datasheet and the design notes:
 | `make plots` | the datasheet's curves from the three targets above and a wakeup run | `doc/*.png` |
 | `make sequencer-sim`, `make flow` | the sequencer's Icarus benches and its OpenROAD flow | `build/sequencer_sim`, `build/flow` |
 | `make junctions` | the delay at ss_cold with every drawn well's junction at its zero-bias value | `build/junctions` |
-| `make gradient` | the threshold with the second stage's mirror copies offset by an assumed gradient | `build/gradient` |
+| `make gradient` | the threshold with the second stage's mirror copies and the comparator's stack row offset by an assumed gradient | `build/gradient` |
 | `make divider-step` | VDIV against its final value after a VCORE step, tt and ss_cold | `build/divider_step` |
+| `make wake-pulses` | the wake after PD pulses of 10 ns to 3 us, three corners | `build/wake_pulses` |
+| `make yield` | delay, start-up and wake-up over 30 mismatch samples at ss_cold, each sample held to its limit | `build/yield` |
+| `make bias-spread`, `make bias-groups` | the bias currents at rest over 30 mismatch samples at ss_cold, then with one group's mismatch taken out at a time | `build/bias_spread` |
 
-On the drawn chain `make mismatch` gave 6.58 mV of threshold sigma at tt,
-7.17 mV at ss_cold and 7.17 mV at ff_hot over 100 samples each. The hysteresis
-stayed within 20 to 50 mV in every sample at tt (27.5 to 29.5 mV) and ss_cold
-(22.7 to 24.9 mV), but not at ff_hot, where 26 of the 100 samples are above
-50 mV, up to 78.4 mV. The schematics show the same tail, so the drawing did
-not cause it. The design notes trace it to the bias current's spread. Three attempts
-on the bias loop either left the tail or failed the start-up row, so none was
-kept, and the tail is open in `signoff/pending`. `make crossings` found all 36 binding figures
-met. Stretch rows gate nothing.
+On the drawn chain `make mismatch` gave 6.69 mV of threshold sigma at tt,
+7.34 mV at ss_cold and 6.07 mV at ff_hot over 100 samples each, and every
+sample's hysteresis stayed within 20 to 50 mV: 27.1 to 29.3 mV at tt, 22.2 to
+24.7 mV at ss_cold and 33.9 to 43.7 mV at ff_hot. `make crossings` found all
+44 binding figures met, the wakeup bench included. `make wake-pulses` gave at
+most 1.715 us of wake after PD pulses of 10 ns to 3 us at every corner.
+`make yield` at ss_cold did not pass: over 30 samples the delay reaches
+116.3 ns and the start-up 1.30 us, because the bias current spreads by about
+14 % over mismatch. That is open in `signoff/pending`, and the design notes
+give what was tried. Stretch rows gate nothing.
 
 ## Layout
 
@@ -156,10 +161,10 @@ and the `res_high_po` piece and MIM unit in `layout/sky130_passives.py`.
 
 | Block | Script | Size (um) | Matching |
 |---|---|---|---|
-| Comparator | `layout/slodrop_comparator.py` | 58.5 x 85.7 | input quad ABCD over DCBA between dummies, each unit in its own n-well; stacks in isolated p-wells in one deep n-well |
-| Divider | `layout/slodrop_divider.py` | 173.1 x 238.1 | upper and lower string units point-symmetric about the tapped units, dummy pieces at every row end; C_top and C_bot as alternating 7.7 um MIM units |
+| Comparator | `layout/slodrop_comparator.py` | 58.5 x 86.7 | input quad ABCD over DCBA between dummies, each unit in its own n-well; battery stack row MD1 M3 MD2 M4 in isolated p-wells in one deep n-well |
+| Divider | `layout/slodrop_divider.py` | 173.1 x 241.5 | upper and lower string units point-symmetric about the tapped units, dummy pieces at every row end; C_top and C_bot as alternating 7.7 um MIM units |
 | Bias | `layout/slodrop_bias.py` | 76.2 x 111.4 | K = 4 pair 2 2 1 2 2; mirror units in rows between dummies; 32 resistor pieces with a dummy at each end |
-| Second stage | `layout/slodrop_stage2.py` | 87.2 x 50.8 | mirror copies under their comparator references, same finger shape and 2 um well enclosure; PBIAS units in rows between dummies |
+| Second stage | `layout/slodrop_stage2.py` | 87.2 x 51.0 | mirror copies under their comparator references, same finger shape and 2 um well enclosure; PBIAS units in rows between dummies |
 | Output | `layout/slodrop_output.py` | 56.4 x 72.0 | the VCORE pull-up's n-well apart from the VAON wells inside a guard ring |
 
 `make layout` draws the five GDS files into `build/layout/` and places them
@@ -206,9 +211,10 @@ stops if one of the others is missing.
 `signoff run signoff/slodrop.toml` judges every row of the specification at
 every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list in `signoff/pending`, which CI
-prints, so an OPEN run is not a sign-off. The list also holds the two stretch
-rows that are missed, under keys of the project's own, since a stretch row
-gates nothing and `signoff` fails a pending row under which nothing fails.
+prints, so an OPEN run is not a sign-off. The list also holds the stretch row that is
+missed and the yield over mismatch that `make yield` found short, under keys of
+the project's own, since a stretch row gates nothing and `signoff` fails a
+pending row under which nothing fails.
 
 ## Documents
 
