@@ -549,7 +549,8 @@ leaves it as a long one does. Over PD pulses of 10 ns to 3 us the wake is at
 most 1.715 us at every corner, and the longest, after a 30 ns pulse at
 ss_cold, is the sequencer's count ending one clock later (``make
 wake-pulses``, design notes, section "Divider plates emptied in
-power-down"). At 15 us the macro wakes with VCORE at 1.57 V, below the threshold, so ``RST_N``
+power-down"). Over 30 mismatch samples at ss_cold the wake runs from 1.695 to
+1.745 us (``make yield``). At 15 us the macro wakes with VCORE at 1.57 V, below the threshold, so ``RST_N``
 stays low until VCORE returns at 18 us. At 21 us it wakes with VCORE absent,
 and ``RST_N`` rises only after VCORE has ramped back and the sequencer has
 counted again.

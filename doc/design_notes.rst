@@ -2001,10 +2001,12 @@ ss_cold, ``build/yield``) shows what the bias current's spread still costs.
 The delay runs from 65.7 to 116.3 ns with six samples over 100 ns, the
 start-up from 0.88 to 1.30 us with five samples over 1.2 us, and the PBIAS
 unit current from 0.242 to 0.506 uA against 0.339 uA nominal. The battery
-difference at the hold's end stays under 0.7 mV. The wakeup bench was not
-run over the samples here, since its 30 runs take about 2.5 CPU-hours. This
-is the open item that the sections on the bias current's spread and on the
-long-mirror loop describe.
+difference at the hold's end stays under 0.7 mV. This is the open item that
+the sections on the bias current's spread and on the long-mirror loop
+describe. The wakeup bench over the same 30 samples (``make yield
+YIELD_BENCHES=wakeup YIELD_OUT=build/yield_wakeup``) passes in every sample:
+the wake runs from 1.695 to 1.745 us, and ``rst_n`` stays under 9.3 mV while
+masked.
 
 The ``.ci/run`` of a clean clone of 71b1b6e took 43.3 minutes on 8 cores and
 ended SIGNOFF PASS for all six configurations, with ``make crossings`` and

@@ -385,8 +385,8 @@ views) and E7 the model's dynamics. Those seven are not covered yet.
        open, which is why the plates are emptied as well.
      - ``make wake-pulses`` (10 ns to 3 us): at most 1.715 us at every
        corner, worst at 30 ns at ss_cold, where READY comes one clock later.
-       Wakeup bench at the four crossings 1.644 to 1.645 us. Not run: the
-       wakeup bench over 30 mismatch samples.
+       Wakeup bench at the four crossings 1.644 to 1.645 us, and over 30
+       mismatch samples at ss_cold (``make yield``) 1.695 to 1.745 us.
    * - E2
      - At 125 C the hysteresis followed the absolute bias current: 26 of 100
        samples at ff_hot above 50 mV (up to 78.4 mV), 35.3 mV at

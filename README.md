@@ -148,9 +148,9 @@ sample's hysteresis stayed within 20 to 50 mV: 27.1 to 29.3 mV at tt, 22.2 to
 24.7 mV at ss_cold and 33.9 to 43.7 mV at ff_hot. `make crossings` found all
 44 binding figures met, the wakeup bench included. `make wake-pulses` gave at
 most 1.715 us of wake after PD pulses of 10 ns to 3 us at every corner.
-`make yield` at ss_cold did not pass: over 30 samples the delay reaches
-116.3 ns and the start-up 1.30 us, because the bias current spreads by about
-14 % over mismatch. That is open in `signoff/pending`, and the design notes
+`make yield` at ss_cold did not pass: over 30 samples the wake-up stays
+within 1.695 to 1.745 us, but the delay reaches 116.3 ns and the start-up
+1.30 us, because the bias current spreads by about 14 % over mismatch. That is open in `signoff/pending`, and the design notes
 give what was tried. Stretch rows gate nothing.
 
 ## Layout
