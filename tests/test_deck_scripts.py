@@ -14,9 +14,31 @@ import slodrop_floorplan  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "junction_bound"
 
+# A small Magic extraction written out by hand: one n-well listed twice, a
+# diffusion node, an isolated p-well and a deep n-well with n-well on it.
+FLAT_EXT = """\
+timestamp 1
+version 8.3
+tech sky130A
+scale 1000 1 500000
+node "w_10#" 100 1.5 0 0 x 0 0 0 0 400000 2000 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+node "a_20#" 100 1.5 0 0 x 0 0 0 0 0 0 0 0 0 0 0 0 0 0 5800 316 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+node "w_10#" 100 1.5 0 0 x 0 0 0 0 400000 2000 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+node "p_30#" 100 1.5 0 0 x 40000 800 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+node "d_40#" 100 1.5 0 0 x 0 0 4000000 8000 80000 1200 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+cap "w_10#" "a_20#" 12.5
+"""
 
-def test_wells_area_and_perimeter_in_um():
-    found = {(node, cls): (area, perim) for node, cls, area, perim in junction_bound.wells(CASES / "flat.ext")}
+
+@pytest.fixture
+def flat_ext(tmp_path):
+    path = tmp_path / "flat.ext"
+    path.write_text(FLAT_EXT)
+    return path
+
+
+def test_wells_area_and_perimeter_in_um(flat_ext):
+    found = {(node, cls): (area, perim) for node, cls, area, perim in junction_bound.wells(flat_ext)}
     assert found[("w_10#", junction_bound.NWELL)] == pytest.approx((10.0, 10.0))
     assert found[("p_30#", junction_bound.PWELL)] == pytest.approx((1.0, 4.0))
     assert found[("d_40#", junction_bound.DNWELL)] == pytest.approx((100.0, 40.0))
@@ -25,9 +47,8 @@ def test_wells_area_and_perimeter_in_um():
 
 
 def test_wells_without_scale_fail(tmp_path):
-    ext = tmp_path / "flat.ext"
-    ext.write_text("\n".join(line for line in (CASES / "flat.ext").read_text().splitlines()
-                             if not line.startswith("scale")) + "\n")
+    ext = tmp_path / "unscaled.ext"
+    ext.write_text("\n".join(line for line in FLAT_EXT.splitlines() if not line.startswith("scale")) + "\n")
     with pytest.raises(SystemExit):
         junction_bound.wells(ext)
 
