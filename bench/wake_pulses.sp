@@ -55,7 +55,14 @@ while k lt 6
     echo "error: rst_n stayed high through the $width ns pulse"
     quit 1
   end
+  * A failed meas keeps the value of the pulse before, so each release must
+  * come after its own fall.
+  let release = 0
   meas tran release when v(rst_n)=$half rise=1 from=$fall
+  if release le $fall
+    echo "error: no release after the $width ns pulse"
+    quit 1
+  end
   meas tran high max v(rst_n) from=$early to=$late
   let wakes[k] = (release - $fall) * 1e6
   let highs[k] = high
