@@ -3,7 +3,8 @@ Slodrop brown-out detector
 
 Slodrop is a brown-out detector hard macro for SKY130. It watches the 1.8 V
 core rail (VCORE) from the 3.3 V always-on domain (VAON) and pulls ``RST_N``
-low within 100 ns when VCORE falls through its threshold, 1.62 V untrimmed.
+low when VCORE falls through its threshold, 1.62 V untrimmed: within 100 ns of
+a step 50 mV below it, at trim code 4 with VAON steady.
 ``RST_N`` is a VAON-domain signal, so it stays valid with the core rail
 absent. A power-down pin turns the detector off in deep sleep, and a small
 sequencer on VCORE holds ``RST_N`` low after wake-up until the bias and the
@@ -27,13 +28,17 @@ start (two to synchronise its reset, twelve counted).
 
 When PD rises, the divider, bias and comparator draw only leakage and
 ``RST_N`` is held low. The divider's tap multiplexer opens, its string and
-capacitors are pulled to VSS, and VDIV is held at VREF, so a PD pulse of any
-width leaves the divider as a long power-down does. When PD falls, ``RST_N`` stays low while the bias
-starts, VDIV is held at VREF and the sequencer counts, and is released within
-2 us if VCORE is healthy. The sequencer also starts its count again whenever
-VCORE has been below about 1.35 V (a VCORE detector at 0.41 of VAON) or the
-bias has restarted, so a core rail that was absent, or a VAON ramp, is covered
-by the same count.
+capacitors are pulled to VSS, and VDIV is held at VREF, so a PD pulse of
+10 ns or more leaves the divider as a long power-down does. A shorter pulse can
+stop the bias loop while BIAS_OK stays high, and at ss_cold ``RST_N`` then
+stays low until PD is pulsed again. When PD falls, ``RST_N`` stays low while
+the bias starts, VDIV is held at VREF and the sequencer counts, and is released
+within 2 us if VCORE is healthy. The sequencer also starts its count again
+whenever VCORE has been below about 1.35 V (a VCORE detector at 0.41 of VAON)
+or BIAS_OK has fallen, so a core rail that was absent, or a VAON ramp from
+0 V, is covered by the same count. A VAON dip below its range that leaves
+BIAS_OK high, to 2.0 V for 2 us for example, does not restart the count, and a
+droop shortly after VAON returns is caught late.
 
 Block diagram
 -------------
@@ -88,7 +93,8 @@ Pins
    * - PD
      - input
      - VAON
-     - 1 powers the detector down and holds ``RST_N`` low
+     - 1 powers the detector down and holds ``RST_N`` low; hold it high for
+       at least 10 ns
    * - TRIM[2:0]
      - input
      - VAON
@@ -209,7 +215,8 @@ comparator drawn.
      - extracted
      - trim
    * - Detection delay
-     - 1 ns step from 1.80 V to 50 mV below the threshold
+     - trim code 4, VAON steady, 1 ns step from 1.80 V to 50 mV below the
+       threshold
      - 69.1 ns
      - 77.7 ns
      - 88.0 ns
@@ -217,7 +224,8 @@ comparator drawn.
      - extracted
      - sign-off
    * - Detection delay
-     - as above
+     - trim code 4, VAON steady, 1 ns step from 1.80 V to 50 mV below the
+       threshold
      - 71.8 ns
      - 76.5 ns
      - 86.0 ns
@@ -306,6 +314,9 @@ comparator drawn.
      - sign-off
 
 Of the active power at tt, 43.3 uW is drawn from VAON and 4.0 uW from VCORE.
+The sequencer is simulated from the kit's cell netlists, which carry no
+junction or wiring capacitance, so the VCORE figures, here and in power-down,
+read low, and the active total with them.
 The droop, VCORE-ramp and VAON-ramp benches counted no wrong or late
 ``RST_N`` event at any corner, and the battery nodes were within 0.85 mV of
 their final difference when the VDIV hold ended (the project's own rows, run
@@ -373,6 +384,11 @@ at half VAON, for a 1 ns step from 1.80 V. It passes 100 ns between 20 and
 50 mV of overdrive at every corner (about 32 mV at tt, 43 mV at ss_cold and
 25 mV at ff_hot by the earlier revision's model), and a droop that shallow is
 caught only if it lasts.
+
+These delays are at trim code 4 with VAON steady. At codes 0 and 1 the delay
+at ss_cold is over 100 ns, because the taps above tap 4 reach the comparator
+through the string's resistance. A VAON fall across its whole range in 100 ns,
+shortly before a droop, also takes the delay over 100 ns at ss_cold.
 
 .. list-table::
    :header-rows: 1

@@ -421,3 +421,10 @@ views) and E7 the model's dynamics. Those seven are not covered yet.
        a supply-level qualifier before such a loop can be used.
      - Design notes, "Bias current spread" and "A bias loop with a long
        mirror". ``make yield`` at ss_cold, in ``signoff/pending``.
+   * - E10
+     - Datasheet statements on delay, PD width, VAON dips and VCORE power held
+       more narrowly than written.
+     - moderate
+     - Stated: trim code 4 and VAON steady, PD high 10 ns, the dip's late
+       catch, no sequencer capacitance.
+     - Datasheet, README; no run.

@@ -50,7 +50,7 @@ limit when the input crosses over.
 | VSS | ground | | common ground |
 | VREF | input | analog | 0.600 V reference; a gate load, except for about 0.7 us after each start, when VDIV is held at it |
 | CLK | input | VCORE | 10 MHz clock for the sequencer |
-| PD | input | VAON | 1 powers the detector down and holds `RST_N` low |
+| PD | input | VAON | 1 powers the detector down and holds `RST_N` low; hold it high for at least 10 ns |
 | TRIM[2:0] | input | VAON | static threshold trim, code 4 is untrimmed, code 0 lowest |
 | RST_N | output | VAON | 0 asserts reset |
 
@@ -63,7 +63,8 @@ table below follows it.
 
 Every analog figure below comes from the drawn chain: all five analog blocks
 extracted (capacitance only), with the wiring between them as capacitance from
-the floorplan's lengths, and the sequencer as its generated cell netlist. The
+the floorplan's lengths, and the sequencer as its generated cell netlist
+(without junction or wiring capacitance, so the VCORE figures read low). The
 figures are printed by `signoff run signoff/slodrop.toml` in the `.ci/run` of
 a clean clone of commit 71b1b6e, which CI repeats on every landing. That
 `.ci/run` took 43.3 minutes on 8 cores, with `make crossings` and `make yield`
@@ -73,7 +74,7 @@ fixed-seed mismatch samples at tt, as the row asks.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Delay, 1 ns step to 50 mV below the threshold | at most 100 ns | 77.7 ns | 88.0 ns | 69.1 ns | delay |
+| Delay, trim code 4, 1 ns step to 50 mV below the threshold | at most 100 ns | 77.7 ns | 88.0 ns | 69.1 ns | delay |
 | Delay, stretch | at most 60 ns | 77.7 ns, missed | 88.0 ns, missed | 69.1 ns, missed | delay |
 | Falling threshold, trim code 4 | 1600 to 1640 mV | 1623.4 mV | 1622.0 mV | 1629.3 mV | threshold |
 | Threshold sigma | at most 8 mV | 7.10 mV | | | threshold |
