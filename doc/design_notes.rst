@@ -2014,3 +2014,22 @@ ended SIGNOFF PASS for all six configurations, with ``make crossings`` and
 ``signoff/slodrop.toml`` took 301 s of it, since the trim-order model fault
 now reruns only the ``model_threshold`` bench.
 
+
+The model bench's time-out
+--------------------------
+
+The ``.ci/run`` of a clean clone of 4ae172e, a change to the documents
+alone, ended SIGNOFF FAIL for ``signoff/slodrop.toml``: the model bench had
+not finished at ss_cold after its 20 minutes, so ``model_agreement`` had no
+value there. Every other row printed the figures of the run of 71b1b6e, and
+the five block configurations passed. The cause is the machine, not the
+design. Run alone on one core in that clone (``signoff sim
+signoff/slodrop.toml model --corner ss_cold -j 1``), the bench took 16.4
+minutes, where it took 6.6 minutes on an earlier machine (section "Model
+threshold on its own bench"), and printed 2.29 % of model error at ss_cold,
+the same as before. Under the sign-off's full load its tt and ff_hot runs took
+19 to 20 minutes. The wakeup bench took 14 to 15 minutes of its 25, and the
+others at most 10 of their 20.
+
+``patience = 2`` in ``signoff/slodrop.toml`` doubles every time-out. A
+time-out guards against a hang and judges no figure, so no row is eased.
