@@ -2033,3 +2033,6 @@ others at most 10 of their 20.
 
 ``patience = 2`` in ``signoff/slodrop.toml`` doubles every time-out. A
 time-out guards against a hang and judges no figure, so no row is eased.
+With it, the ``.ci/run`` of a clean clone of 0870b15 ended SIGNOFF PASS for
+all six configurations in 55 minutes on 8 cores, with every figure as in the
+run of 71b1b6e; the model bench took 18.6 to 20.3 minutes a corner there.
