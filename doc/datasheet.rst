@@ -560,8 +560,8 @@ wakeup --corner tt``, ``build/wakeup_tt``). It wakes the macro from power-down
 at 0.3 us, after a 50 ns PD pulse at 3 us and after a 5 us power-down at 11 us.
 Each time ``RST_N`` rises about 1.6 us after PD falls, once the bias has
 started, the VDIV hold has ended and the sequencer has counted 12 clocks.
-Power-down empties the divider's string and capacitors, so a short pulse
-leaves it as a long one does. Over PD pulses of 10 ns to 3 us the wake is at
+Power-down empties the divider's string and capacitors, so a pulse of 10 ns
+or more leaves it as a long one does. Over PD pulses of 10 ns to 3 us the wake is at
 most 1.715 us at every corner, and the longest, after a 30 ns pulse at
 ss_cold, is the sequencer's count ending one clock later (``make
 wake-pulses``, design notes, section "Divider plates emptied in

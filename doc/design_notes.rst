@@ -2014,7 +2014,6 @@ ended SIGNOFF PASS for all six configurations, with ``make crossings`` and
 ``signoff/slodrop.toml`` took 301 s of it, since the trim-order model fault
 now reruns only the ``model_threshold`` bench.
 
-
 The model bench's time-out
 --------------------------
 
@@ -2028,8 +2027,8 @@ signoff/slodrop.toml model --corner ss_cold -j 1``), the bench took 16.4
 minutes, where it took 6.6 minutes on an earlier machine (section "Model
 threshold on its own bench"), and printed 2.29 % of model error at ss_cold,
 the same as before. Under the sign-off's full load its tt and ff_hot runs took
-19 to 20 minutes. The wakeup bench took 14 to 15 minutes of its 25, and the
-others at most 10 of their 20.
+19 to 20 minutes. The wakeup bench took 14 to 15 minutes of its 25, and
+every other bench at most 10 minutes, against time-outs of 10 to 30.
 
 ``patience = 2`` in ``signoff/slodrop.toml`` doubles every time-out. A
 time-out guards against a hang and judges no figure, so no row is eased.

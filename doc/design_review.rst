@@ -422,9 +422,9 @@ views) and E7 the model's dynamics. Those seven are not covered yet.
      - Design notes, "Bias current spread" and "A bias loop with a long
        mirror". ``make yield`` at ss_cold, in ``signoff/pending``.
    * - E10
-     - Datasheet statements on delay, PD width, VAON dips and VCORE power held
-       more narrowly than written.
+     - Datasheet statements on delay, PD width, VAON dips and VCORE power
+       promised too much.
      - moderate
-     - Stated: trim code 4 and VAON steady, PD high 10 ns, the dip's late
-       catch, no sequencer capacitance.
+     - Stated: trim code 4 and VAON steady, PD high at least 10 ns, the
+       dip's late catch, no sequencer capacitance.
      - Datasheet, README; no run.
