@@ -1137,7 +1137,7 @@ quarter. The rows that follow the current (delay and start-up at ss_cold, the
 hysteresis at ff_hot) were not rerun here.
 
 A bias loop with a long mirror
------------------------------
+------------------------------
 
 The spread table above points at the loop's PMOS mirror. We tried loops that
 cut it, first on the bias alone and then in the detector. The bias-alone
